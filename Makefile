@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, benches and tests of clinic-ohm
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/clinic_ohm.toml
+SIGNOFF := signoff
+PYTHON  := python3
+
+.PHONY: all test unit channel power search-sweep step-100k clean
+
+all: seq
+
+include mk/seq.mk
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+# The sign-off verdict is printed whole, then the open items; a FAIL or ERROR
+# verdict fails the target.
+
+test: seq
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s seq-test
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+channel: seq
+	$(SIGNOFF) sim $(CONFIG) channel --corner typ
+
+power: seq
+	$(SIGNOFF) sim $(CONFIG) power --corner typ
+
+# Search alone, the 1 MOhm sensor moved over 2 LSB in 32 steps
+search-sweep: seq
+	$(SIGNOFF) sim $(CONFIG) search --corner typ --at range_sel=1,rsensor=$$($(PYTHON) scripts/sweep_points.py)
+
+# 1 % step at 100 kOhm on the 5 uA range
+step-100k: seq
+	$(SIGNOFF) sim $(CONFIG) channel --corner typ --at rsensor=1e5,range_sel=2
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+* clinic-ohm search: reset, search and one conversion at one sensor
+* ---------------------------------------------------------------------------
+* search.sp    residual after the search
+* ---------------------------------------------------------------------------
+
+.include ../cells/clinic_ohm.spice
+
+* ---------------------------------------------------------------------------
+* Conditions
+* ---------------------------------------------------------------------------
+.param rsensor   = 1e6
+.param range_sel = 1
+.param period    = 10u
+.param tstop     = 3105u
+.csparam tstop = {tstop}
+.param rng1 = {range_sel > 1.5 ? vdd : 0}
+.param rng0 = {abs(range_sel - 1) < 0.5 ? vdd : 0}
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vdd      vdd     0        {vdd}
+* Each reference is decoupled at the pin, as a reference buffer's output is.
+vrefsrc  vref_s  0        {vref}
+rref     vref_s  vrefp    100
+crefp    vrefp   0        20p
+vdumpsrc vdump_s 0        {vref}
+rdump    vdump_s vdumpp   100
+cdumpp   vdumpp  0        20p
+iiref    0       irefp    {iref}
+riref    irefp   0        100G
+cirefp   irefp   0        1p
+
+* ---------------------------------------------------------------------------
+* Digital inputs, 1 kOhm and 2 ns edges
+* ---------------------------------------------------------------------------
+vclk     clk_s   0  pulse(0 {vdd} 5u 2n 2n 4.998u {period})
+rclk     clk_s   clkp 1k
+vrst     rst_s   0  pwl(0 0 12u 0 12.002u {vdd})
+rrst     rst_s   rstp 1k
+vsearch  srch_s  0  0
+rsearch  srch_s  srchp 1k
+vrng1    rng1_s  0  {rng1}
+rrng1    rng1_s  rng1p 1k
+vrng0    rng0_s  0  {rng0}
+rrng0    rng0_s  rng0p 1k
+
+* Pad and routing load of each input pin
+cclkp    clkp    0  0.5p
+crstp    rstp    0  0.5p
+csrchp   srchp   0  0.5p
+crng1p   rng1p   0  0.5p
+crng0p   rng0p   0  0.5p
+
+* ---------------------------------------------------------------------------
+* Sensor
+* ---------------------------------------------------------------------------
+* A fixed resistor with 5 pF at each end.
+vsens    snsp    sensa 0
+rsens    sensa   snsn  {rsensor}
+csnsp    snsp    0     5p
+csnsn    snsn    0     5p
+
+* ---------------------------------------------------------------------------
+* Channel
+* ---------------------------------------------------------------------------
+xdut vdd 0 vrefp vdumpp irefp snsp snsn clkp rstp srchp rng1p rng0p
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 valid over
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 clinic_ohm
+
+.control
+set num_threads=1
+save v(clkp) v(valid) v(xdut.half_a) v(xdut.v2) v(snsp) v(vrefp) i(vsens) 
++ @n.xdut.xsteer.xo0.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo1.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo2.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo3.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo4.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo5.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo6.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo7.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo8.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo9.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo10.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo11.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo12.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo13.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo14.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo15.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo16.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo17.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo18.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo19.nsg13_lv_pmos[ids]
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) v(dac7)
+tran 1u $&tstop
+let clk = v(clkp)
+let half = v(xdut.half_a)
+let v2 = v(xdut.v2)
+let vg = v(snsp)
+let vrefp = v(vrefp)
+let isens = i(vsens)
+* DAC output: the drain currents of the twenty switches to VG
+let idac = @n.xdut.xsteer.xo0.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo1.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo2.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo3.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo4.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo5.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo6.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo7.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo8.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo9.nsg13_lv_pmos[ids]
+let idac = idac + @n.xdut.xsteer.xo10.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo11.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo12.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo13.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo14.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo15.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo16.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo17.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo18.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo19.nsg13_lv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata search.dat clk valid half v2 vg vrefp isens idac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+.endc
+.end

@@ -1,0 +1,150 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings of the plan's review and their cover
+.. ---------------------------------------------------------------------------
+
+========================
+clinic-ohm design review
+========================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work by independent readings of the
+specification and the plan, which worked concrete cases by arithmetic and small
+behavioural models and ran no circuit simulation. A second reading of the plan
+added cases R1 to R3, and R4 came from the first channel simulation and changed the
+bias amplifier, so it is entered here with the same columns. The table gives each finding with its failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With C1 = 4 pF on the 500 nA range V1 peaks at VREF +/- 0.45 V and clips,
+       which moves the 1 % step by 6 to 49 codes.
+     - serious
+     - C1 is 0.6, 6 or 60 pF (0.104 V for Ifb T / C1), loop coefficients
+       b = 0.125 and c = 0.375 keep V1 within VREF +/- 0.26 V in the behavioural
+       model.
+     - channel bench prints ``v1_peak_mv`` and ``v2_peak_mv``; rows ``v1_swing``
+       and ``v2_swing``.
+   * - 2
+     - Two cascaded accumulators place each pulse's weight 1.5 periods off,
+       a gain error of about 3.2 codes on the step.
+     - serious
+     - D = sum of (511 - 2k) y_k over k = 1..255 (2 S2 - S1), pulse 0 off, the
+       last decision unused.
+     - Icarus test ``decimation_test`` (single +1 at k = 1, 128, 255 in an all -1
+       stream, and an all +1 stream).
+   * - 3
+     - A comparator clocked on the falling edge doubles the loop delay to T.
+     - serious
+     - The comparator is clocked by CLK and evaluates on the rising edge, the
+       sequencer samples it on the falling edge.
+     - channel bench prints ``fb_follow_errors`` and the fb_up delay after each
+       evaluation; row ``fb_timing``.
+   * - 4
+     - A single folded-cascode stage driving R2 reaches only 24 to 43 dB.
+     - serious
+     - int1_ota is a folded cascode with a class-A output stage, Miller
+       compensated.
+     - int1 bench with int2_net and int2's input as load on every range (rows
+       ``int1_gain``, ``int1_pm``).
+   * - 5
+     - On the 5 uA range int1's gm equals the sensor's conductance, so each
+       feedback pulse moves VG by 30 to 40 mV and the code gain falls 6 to 12 %.
+     - serious
+     - Both of int1's stages run at ten times their current on the 5 uA range.
+     - search bench at 100 kOhm prints ``vg_peak_mv``; ``make step-100k`` (a 1 %
+       step at 100 kOhm on the 5 uA range), and row ``step_100k``.
+   * - 6
+     - A truncating search leaves 0 to 1 LSB before errors, 1.6 LSB with them.
+     - serious
+     - The search rounds through the half-LSB cell (see R1 for its timing), and
+       the residual is read from currents.
+     - search bench at all three points (rows ``residual_100k``, ``residual_1m``,
+       ``residual_10m``); ``make search-sweep``; Icarus test ``search_test``.
+   * - 7
+     - Units sized at the 500 nA range's current need 0.5 to 0.6 V of overdrive
+       on the 5 uA range, so the full scale falls below the 100 kOhm baseline.
+     - serious
+     - Units sized for about 0.2 V of overdrive at 19.5 nA (W/L about 1/60).
+     - dac bench prints ``fs_error_5u_pct`` (row ``fs_5u``), and
+       ``residual_100k`` at slow_cold.
+   * - 8
+     - Quantization of two rounded conversions is 1.2 codes, not 0.8.
+     - minor
+     - The error budget carries 1.2 codes.
+     - none needed
+   * - 9
+     - The search budget was given in V1 terms, but the comparator sees V2.
+     - minor
+     - The search budget is referred to V2.
+     - search bench prints ``v2_per_lsb_mv`` at the last decision.
+   * - 10
+     - Power omitted the dump current and the logic.
+     - minor
+     - The dumps return through VDUMP and every bench source is counted. The
+       logic's power is given apart.
+     - channel bench ``power_uw`` (row ``power_typ``).
+   * - 11
+     - An out-of-range sensor or a RANGE change rails int1 with no flag.
+     - minor
+     - OVER at a search end of 0 or 255, on a clipped code or 32 decisions of
+       one sign; a RANGE change starts a search.
+     - Icarus tests ``over_test`` and ``range_test``. The channel run with a 50 %
+       rise of the sensor is not built yet and is listed as open.
+   * - 12
+     - V2 peaks of 0.28 to 0.36 V at half scale.
+     - minor
+     - V2 budgeted at VREF +/- 0.3 V at slow_cold, coefficients chosen for it.
+     - channel bench ``v2_peak_mv`` (row ``v2_swing``).
+   * - 13
+     - The DAC reference's noise gain multiplies the array's current noise
+       by 17.
+     - minor
+     - Noise budget of 1.5 codes rms on the step, DAC noise within twice its
+       shot noise.
+     - .noise of the DAC at code 204 on the 50 nA range, not built yet and
+       listed as open.
+   * - R1
+     - The half cell added during the trials makes the search keep a bit only
+       when I > c + 0.5, so 204.4 LSB ends at 203 and leaves 1.4 LSB. Baselines
+       of exactly 204.8 LSB hide it.
+     - serious
+     - The half cell is off during the trials and on from the end of the search
+       through every conversion. The search truncates and the half cell then
+       centres the residual within +/- 0.5 LSB. The residual counts it.
+     - Icarus test ``search_test`` with sensors at 204.4 and 204.6 LSB;
+       ``make search-sweep`` crosses code thresholds.
+   * - R2
+     - fb_dac had no range input, so Ifb stayed at 62.5 nA on the 5 uA and
+       50 nA ranges, and no row converted on those ranges.
+     - serious
+     - bias_gen scales the feedback current 100:10:1 with RANGE.
+     - rows ``step_100k`` and ``step_10m`` (1 % step with the search code held,
+       at typical); the dac bench prints ``fb_error_pct`` on each range.
+   * - R3
+     - Offsets and mirror errors are simulated only for DNL, though 4 mV of
+       combined offset and a 1 % Ifb error break the step row.
+     - serious
+     - Fixed-seed mismatch of int1, int2, bias_ota, the comparator and
+       Ifb / IREF, combined per seed against the step and residual limits.
+     - not built yet, listed as open.
+   * - R4
+     - While V1 ramps at Ifb / C1, int1's input error moves VG by about
+       +/-4 mV with the sign of every feedback pulse. A sensor held between VG
+       and a fixed 0.2 V then changes its current in step with the feedback,
+       which shrank the effective Ifb by 6.6 % at 1 MOhm in the first search
+       run.
+     - serious
+     - The bias amplifier is a differential difference amplifier that holds
+       SNS_N at VG - (VREF - VREF/3), so the sensor keeps 0.4 V while VG moves.
+     - track bench (rows ``bias_track``, ``bias_settle``, ``bias_err``), bias
+       bench (``bias_pm``), and the channel's ``step_typ``.

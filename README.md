@@ -1,0 +1,96 @@
+# clinic-ohm
+
+clinic-ohm is a readout IP for resistive metal-oxide gas sensors on IHP SG13G2. A bias amplifier holds the sensor at
+0.4 V, an 8-bit current DAC set by a successive-approximation search cancels the sensor's baseline current at the
+first integrator's virtual ground, and a second-order continuous-time incremental delta-sigma loop converts the
+change to a 13-bit code over 256 clock periods. Three ranges (5 uA, 500 nA and 50 nA full scale) centre baselines
+of 100 kOhm, 1 MOhm and 10 MOhm. The circuit uses sg13_lv devices, rppd resistors and cap_cmim capacitors, and runs
+from 1.14 to 1.26 V between 0 and 70 C with a 100 kHz clock, a 100 nA reference current and a 0.6 V reference.
+
+## 1 Block diagram
+
+The analog cells are hand-written SPICE subcircuits in cells/, one file each. The sequencer is SystemVerilog in
+rtl/ and is co-simulated in ngspice through d_cosim with Icarus.
+
+```
+ IREF -> [bias_gen] -> [dac_bias] -> [dac_array] -> [dac_steer] ---------+ I_dac
+                                                                          |
+ VREF -> [vdiv] 0.2 V -> [bias_ota] -> SNS_N --[sensor]-- SNS_P = VG -----+--- [fb_dac] +/-Ifb
+                                                                          |
+                                               +---- [cap_bank] C1 -------+
+                                               |                          |
+                                       V1 <- [int1_ota] (-) VG, (+) VREF   |
+                                       |
+                                       +-> [int2_net] R2, C2+Rz -> [int2_ota] -> V2 -> [comparator] -> comp
+ CLK, RST_N, SEARCH, RANGE, comp -> [sequencer] -> DAC code, half cell, integrator reset, feedback
+                                                -> CODE[12:0] VALID OVER DAC_CODE[7:0]
+```
+
+## 2 Operation
+
+Two static pins select the range. The DAC full scale, the feedback current Ifb (one eighth of full scale), the
+first integrator's capacitor C1 and its bias currents scale together, so that one feedback pulse moves V1 by
+Ifb T / C1 = 0.104 V on every range. The ranges are given in the table below.
+
+| RANGE[1:0] | Full scale | DAC LSB | Ifb | Baseline at 80 % | C1 | int1 current |
+|---|---|---|---|---|---|---|
+| 10 | 5 uA | 19.53 nA | 625 nA | 100 kOhm | 60 pF | 10 x |
+| 01 | 500 nA | 1.953 nA | 62.5 nA | 1 MOhm | 6 pF | 1 x |
+| 00 | 50 nA | 0.1953 nA | 6.25 nA | 10 MOhm | 0.6 pF | 1 x |
+| 11 | reserved, behaves as 01 with int1 at its 5 uA current | | | | | |
+
+The comparator evaluates V2 against VREF on every rising edge of CLK. The sequencer samples its decision on the
+falling edge, where every sequencer output changes, so a decision drives the feedback DAC over the whole period that
+starts half a period later.
+
+A search follows reset, any change of RANGE, any conversion that ends with OVER, and any conversion that ends while
+SEARCH is high. Each of the 8 search steps takes six periods: the trial code is applied with both integrators in
+reset for one period, the integrators are released with the feedback DAC off, and the comparator decides 4.5 periods
+later. A bit is kept when the sensor still draws more than the trial code gives. The half-LSB cell is off during the
+trials and on from the end of the search through every conversion, so the search truncates and the half cell then
+centres the residual within +/-0.5 LSB.
+
+A conversion holds the integrators in reset for one period and then runs 256 periods, numbered 0 to 255. Period 0
+has no feedback pulse. The decision taken in period k-1 gives y_k = +1 when the sensor draws more than the DAC gives,
+and the feedback DAC then sources Ifb into VG over period k. The result is
+
+    D = sum over k = 1..255 of (511 - 2k) y_k = 2 S2 - S1,     CODE = 4096 + D/16 (rounded, 0..8191)
+
+with S1 the sum of y_k and S2 the sum of the running S1. CODE is 4096 at zero net input and moves by 4096 codes per
+Ifb, so one DAC LSB is 128 codes and a 1 % fall of a 1 MOhm sensor adds 264.8 codes. VALID is high for one period
+when CODE changes. OVER is asserted with VALID when the search ended at code 0 or 255, when the code clipped, or
+when 32 decisions in a row had one sign.
+
+The IP's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| VREF | input | 0.6 V reference for the integrators, the comparator and the divider |
+| VDUMP | input | return of the DAC and feedback dumps, tied to VREF outside the IP |
+| IREF | input | 100 nA sourced into the pin |
+| SNS_P, SNS_N | analog | sensor terminals, SNS_P at the virtual ground VG = VREF |
+| CLK, RST_N, SEARCH | input | 100 kHz clock, reset (active low), search request |
+| RANGE1, RANGE0 | input | static range select |
+| CODE[12:0], VALID, OVER, DAC_CODE[7:0] | output | conversion result, its strobe, the out-of-range flag, the search result |
+
+RESULTS_SECTION
+
+## 4 Tools
+
+The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of
+this repository. It runs the benches of signoff/clinic_ohm.toml at the corners and holds each figure to the
+specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
+stands in signoff/pending. The other tools are ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, Icarus Verilog
+13, GNU Make and Python 3 with pytest and NumPy.
+
+Two commands cover normal use. The first runs the whole channel at typical, and the second runs every test, as
+.ci/run does.
+
+```
+make channel
+make test
+```
+
+`make test` runs the measurement tests (pytest), the sequencer's Icarus tests, then `signoff run` on
+signoff/clinic_ohm.toml, and prints the open items of signoff/pending.
