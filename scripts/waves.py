@@ -48,8 +48,9 @@ def read_wrdata(path, needed):
         raise WaveError(f"{path} holds fewer than two time points")
     columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveError(f"{path}: time is not increasing")
+    # ngspice can write two rows at one breakpoint, so equal times are kept.
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError(f"{path}: time runs backwards")
     return columns
 
 

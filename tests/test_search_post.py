@@ -122,3 +122,24 @@ def test_truncated_row_fails(tmp_path):
     path.write_text("\n".join(lines))
     done = run_script(path)
     assert done.returncode != 0 and "columns" in done.stderr
+
+
+def test_repeated_time_point_is_accepted(tmp_path):
+    path = tmp_path / "search.dat"
+    write(path, record(points=10))
+    lines = path.read_text().split("\n")
+    lines.insert(50, lines[50])
+    path.write_text("\n".join(lines))
+    done = run_script(path)
+    assert done.returncode == 0, done.stderr
+    assert "residual_lsb = 0.3" in done.stdout
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "search.dat"
+    write(path, record(points=10))
+    lines = path.read_text().split("\n")
+    lines[50], lines[60] = lines[60], lines[50]
+    path.write_text("\n".join(lines))
+    done = run_script(path)
+    assert done.returncode != 0 and "backwards" in done.stderr

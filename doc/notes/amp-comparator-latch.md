@@ -17,3 +17,5 @@ Three faults were met in the short transient of the comparator.
 ## 3 Fix
 
 The op and on gates sit at the foot of the NAND stacks, with 0.5 um devices. The tail is 0.3/2, which still latches within 3 ns. Each input gate sits behind a 20 kOhm rppd, which filters the kickback and removes the stiff node.
+
+In the scratch transient that followed (VREF through 100 Ohm, V2 through 10 kOhm with 2 pF) the decision threshold lay between -0.03 and +0.59 mV at typ, slow_cold and fast_hot for either previous decision. Inputs of +1 mV and -1 mV were decided correctly, the latch settled 2 to 3 ns after the clock edge, and the output held until the next rising edge. Random offset was not simulated.
