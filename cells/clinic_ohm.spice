@@ -76,7 +76,9 @@ cw_fb_up_a   fb_up_a   VSS   20f
 * Sequencer
 * ---------------------------------------------------------------------------
 * Pins and comparator into the logic, one threshold at half the supply
-aseq_in  [CLK RST_N SEARCH RANGE1 RANGE0 comp]
+xclk    CLK clk_seq VDD VSS clk_buf
+cw_clk  clk_seq VSS 20f
+aseq_in  [clk_seq RST_N SEARCH RANGE1 RANGE0 comp]
 +         [clk_d rst_n_d search_d rng1_d rng0_d comp_d] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
