@@ -39,11 +39,11 @@ power: seq
 
 # Search alone, the 1 MOhm sensor moved over 2 LSB in 32 steps
 search-sweep: seq
-	$(SIGNOFF) sim $(CONFIG) search --corner typ --at range_sel=1,rsensor=$$($(PYTHON) scripts/sweep_points.py)
+	$(SIGNOFF) sim $(CONFIG) search --corner typ --at range_sel=1 --at rsensor=$$($(PYTHON) scripts/sweep_points.py)
 
 # 1 % step at 100 kOhm on the 5 uA range
 step-100k: seq
-	$(SIGNOFF) sim $(CONFIG) channel --corner typ --at rsensor=1e5,range_sel=2
+	$(SIGNOFF) sim $(CONFIG) channel --corner typ --at rsensor=1e5 --at range_sel=2
 
 clean:
 	rm -rf build

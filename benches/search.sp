@@ -1,4 +1,4 @@
-* clinic-ohm search: reset, search and one conversion at one sensor
+* clinic-ohm search: reset, search and the first 40 conversion periods at one sensor
 * ---------------------------------------------------------------------------
 * search.sp    residual after the search
 * ---------------------------------------------------------------------------
@@ -11,7 +11,7 @@
 .param rsensor   = 1e6
 .param range_sel = 1
 .param period    = 10u
-.param tstop     = 3105u
+.param tstop     = 930u
 .csparam tstop = {tstop}
 .param rng1 = {range_sel > 1.5 ? vdd : 0}
 .param rng0 = {abs(range_sel - 1) < 0.5 ? vdd : 0}

@@ -31,11 +31,7 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
     half = vdd / 2
 
     # Clock and conversions
-    rises = waves.crossings(time, columns["clk"], half, 1)
-    if len(rises) < 3:
-        raise waves.WaveError("fewer than three clock edges")
-    gaps = sorted(later - earlier for earlier, later in zip(rises, rises[1:]))
-    period = gaps[len(gaps) // 2]
+    rises, period = waves.clock_period(time, columns["clk"], half)
     strobes = waves.crossings(time, columns["valid"], half, 1)
     if len(strobes) < 2:
         raise waves.WaveError(f"VALID rose {len(strobes)} times, two conversions are needed")
@@ -93,14 +89,6 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
     }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        waves.fail(f"{name} is not set; run this through the channel bench")
-    try:
-        return float(value)
-    except ValueError:
-        waves.fail(f"{name} = {value!r} is not a number")
 
 
 def main():
@@ -110,8 +98,8 @@ def main():
     parser.add_argument("--fall", type=float, required=True, help="relative fall of the sensor, 0.01 for 1 %%")
     arguments = parser.parse_args()
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
-    vdd, vref, iref = (environment(name) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IREF"))
-    rsensor = environment("SIGNOFF_RSENSOR") if "SIGNOFF_RSENSOR" in os.environ else arguments.rsensor
+    vdd, vref, iref = (waves.environment(name, "channel") for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IREF"))
+    rsensor = waves.environment("SIGNOFF_RSENSOR", "channel") if "SIGNOFF_RSENSOR" in os.environ else arguments.rsensor
     if rsensor is None:
         waves.fail("no sensor value: give --rsensor or set SIGNOFF_RSENSOR")
     try:

@@ -71,7 +71,7 @@ def main():
         os.unlink(link)
     os.symlink(image, link)
     split, blocks = split_top(top.replace("$ROOT/build/seq/sequencer_cosim.vvp", "./cosim.vvp"))
-    measures = [f"meas tran i_{name} avg i(vsup_{name}) from={START} to={STOP}" for name, _, _ in blocks]
+    measures = [f"meas tran i_{name} avg i(v.xdut.vsup_{name}) from={START} to={STOP}" for name, _, _ in blocks]
     measures += [f"meas tran i_{source} avg i({source}) from={START} to={STOP}" for source in ("vdd", "vrefsrc", "vdumpsrc", "vsens")]
     measures.append(f"meas tran i_virefp avg v(irefp) from={START} to={STOP}")
     text = "\n".join([

@@ -26,11 +26,7 @@ def analyse(columns, vdd, vref, iref, range_sel):
     half = vdd / 2
     unit = lsb(iref, range_sel)
 
-    rises = waves.crossings(time, columns["clk"], half, 1)
-    if len(rises) < 3:
-        raise waves.WaveError("fewer than three clock edges")
-    gaps = sorted(later - earlier for earlier, later in zip(rises, rises[1:]))
-    period = gaps[len(gaps) // 2]
+    rises, period = waves.clock_period(time, columns["clk"], half)
 
     # End of the search
     # The half cell turns on at the falling edge that ends the search and
@@ -39,9 +35,11 @@ def analyse(columns, vdd, vref, iref, range_sel):
     if not ends:
         raise waves.WaveError("the half cell never turned on, so the search did not end")
     end = ends[0]
+    # The record may stop before the conversion ends; its code is then not printed.
     strobes = [edge for edge in waves.crossings(time, columns["valid"], half, 1) if edge > end]
-    if not strobes:
-        raise waves.WaveError("no VALID after the search")
+    stop = strobes[0] if strobes else time[-1]
+    if stop < end + 10 * period:
+        raise waves.WaveError("the record ends less than ten periods after the search")
 
     # Residual during the reset period that follows the search
     settled = end + 0.75 * period
@@ -53,26 +51,20 @@ def analyse(columns, vdd, vref, iref, range_sel):
     v2_step = waves.sample(time, columns["v2"], decision) - waves.sample(time, columns["vrefp"], decision)
     per_lsb = v2_step / trial if abs(trial) > 0.05 else float("nan")
 
-    refer = waves.mean(time, columns["vrefp"], end, strobes[0])
-    return {
+    refer = waves.mean(time, columns["vrefp"], end, stop)
+    figures = {
         "residual_lsb": round(residual, 4),
         "last_trial_lsb": round(trial, 4),
         "v2_last_decision_mv": round(v2_step * 1e3, 3),
         "v2_per_lsb_mv": round(per_lsb * 1e3, 3),
-        "vg_peak_mv": round(waves.peak(time, columns["vg"], end + period, strobes[0], refer) * 1e3, 3),
+        "vg_peak_mv": round(waves.peak(time, columns["vg"], end + period, stop, refer) * 1e3, 3),
         "dac_code": waves.word(columns, DAC_BITS, time, end + 0.5 * period, half),
-        "code": waves.word(columns, CODE_BITS, time, strobes[0] + period / 2, half),
     }
+    if strobes:
+        figures["code"] = waves.word(columns, CODE_BITS, time, strobes[0] + period / 2, half)
+    return figures
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        waves.fail(f"{name} is not set; run this through the search bench")
-    try:
-        return float(value)
-    except ValueError:
-        waves.fail(f"{name} = {value!r} is not a number")
 
 
 def main():
@@ -80,8 +72,8 @@ def main():
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/search.dat)")
     arguments = parser.parse_args()
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "search.dat")
-    vdd, vref, iref = (environment(name) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IREF"))
-    range_sel = environment("SIGNOFF_RANGE_SEL")
+    vdd, vref, iref = (waves.environment(name, "search") for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IREF"))
+    range_sel = waves.environment("SIGNOFF_RANGE_SEL", "search")
     try:
         figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, round(range_sel))
     except waves.WaveError as error:

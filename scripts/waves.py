@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import sys
 
 
@@ -13,6 +14,17 @@ class WaveError(Exception):
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def environment(name, bench):
+    """A number that the bench passes in the environment; a missing or garbled one fails."""
+    value = os.environ.get(name)
+    if value is None:
+        fail(f"{name} is not set; run this through the {bench} bench")
+    try:
+        return float(value)
+    except ValueError:
+        fail(f"{name} = {value!r} is not a number")
 
 
 # ---------------------------------------------------------------------------
@@ -105,6 +117,15 @@ def peak(time, values, start, stop, centre):
     if not inside:
         raise WaveError(f"no time point inside {start:.6g} to {stop:.6g} s")
     return max(inside)
+
+
+def clock_period(time, clock, level):
+    """Rising edges of the clock and the median period between them."""
+    rises = crossings(time, clock, level, 1)
+    if len(rises) < 3:
+        raise WaveError("fewer than three clock edges")
+    gaps = sorted(later - earlier for earlier, later in zip(rises, rises[1:]))
+    return rises, gaps[len(gaps) // 2]
 
 
 def word(columns, bits, time, at, threshold):

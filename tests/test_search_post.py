@@ -143,3 +143,20 @@ def test_time_running_backwards_fails(tmp_path):
     path.write_text("\n".join(lines))
     done = run_script(path)
     assert done.returncode != 0 and "backwards" in done.stderr
+
+
+def test_record_ending_in_the_conversion_gives_no_code():
+    columns = record()
+    keep = [index for index, moment in enumerate(columns["time"]) if moment < 910e-6]
+    short = {name: [values[index] for index in keep] for name, values in columns.items()}
+    figures = search_post.analyse(short, VDD, VREF, IREF, 1)
+    assert "code" not in figures
+    assert figures["residual_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_record_ending_at_the_search_fails():
+    columns = record()
+    keep = [index for index, moment in enumerate(columns["time"]) if moment < 530e-6]
+    short = {name: [values[index] for index in keep] for name, values in columns.items()}
+    with pytest.raises(waves.WaveError, match="ten periods"):
+        search_post.analyse(short, VDD, VREF, IREF, 1)

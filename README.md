@@ -1,7 +1,7 @@
 # clinic-ohm
 
-clinic-ohm is a readout IP for resistive metal-oxide gas sensors on IHP SG13G2. A bias amplifier holds the sensor at
-0.4 V, an 8-bit current DAC set by a successive-approximation search cancels the sensor's baseline current at the
+clinic-ohm is a readout IP for resistive metal-oxide gas sensors on IHP SG13G2. A bias amplifier holds the sensor's far terminal
+0.4 V below the first integrator's virtual ground, an 8-bit current DAC set by a successive-approximation search cancels the sensor's baseline current at the
 first integrator's virtual ground, and a second-order continuous-time incremental delta-sigma loop converts the
 change to a 13-bit code over 256 clock periods. Three ranges (5 uA, 500 nA and 50 nA full scale) centre baselines
 of 100 kOhm, 1 MOhm and 10 MOhm. The circuit uses sg13_lv devices, rppd resistors and cap_cmim capacitors, and runs
@@ -16,6 +16,7 @@ rtl/ and is co-simulated in ngspice through d_cosim with Icarus.
  IREF -> [bias_gen] -> [dac_bias] -> [dac_array] -> [dac_steer] ---------+ I_dac
                                                                           |
  VREF -> [vdiv] 0.2 V -> [bias_ota] -> SNS_N --[sensor]-- SNS_P = VG -----+--- [fb_dac] +/-Ifb
+                          ^ VG, VREF (holds VG - SNS_N = VREF - VREF/3)
                                                                           |
                                                +---- [cap_bank] C1 -------+
                                                |                          |
@@ -74,7 +75,60 @@ The IP's pins are listed below.
 | RANGE1, RANGE0 | input | static range select |
 | CODE[12:0], VALID, OVER, DAC_CODE[7:0] | output | conversion result, its strobe, the out-of-range flag, the search result |
 
-RESULTS_SECTION
+## 3 Results
+
+The figures below come from the schematic (every cell as transistors, with estimated wire loads). Each names the
+bench and corner of `signoff sim signoff/clinic_ohm.toml BENCH --corner CORNER` that made it. The limits are the
+specification's, held by signoff/clinic_ohm.limits.toml and the project's own rows in signoff/clinic_ohm.toml.
+
+| Figure | Value | Limit | Run | View |
+|---|---|---|---|---|
+| int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB | >= 55 dB | int1, typ | schematic |
+| int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg | >= 60 deg | int1, typ | schematic |
+| int1 gain and margin, worst of slow_cold and fast_hot | 71.1 dB, 79.2 deg | as above | int1, slow_cold and fast_hot | schematic |
+| int2 gain and phase margin | 67.6 dB, 68.5 deg | >= 55 dB, >= 60 deg | int2, typ | schematic |
+| int2, worst of slow_cold and fast_hot | 62.7 dB, 65.5 deg | as above | int2, slow_cold and fast_hot | schematic |
+| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.1 to 102.8 deg | >= 60 deg | bias, typ | schematic |
+| bias amplifier, worst of slow_cold and fast_hot | 64.1 deg | >= 60 deg | bias, slow_cold and fast_hot | schematic |
+| SNS_N tracking of VG (gain) | 0.9998 | 0.95 to 1.05 | track, typ | schematic |
+| bias amplifier supply current | 0.717 uA | <= 0.8 uA | track, typ | schematic |
+| sensor voltage error at 100 kOhm | -0.40 mV | +/-0.2 mV | track, typ | schematic, missed |
+| sensor voltage settling after a 4 mV step of VG | 4.9 us | <= 0.5 us | track, typ | schematic, missed |
+| DAC DNL, no mismatch | 0.004 LSB | <= 0.8 LSB | dac, typ | schematic |
+| DAC DNL, worst of 20 mismatch samples | 0.714 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples | schematic array |
+| DAC full scale on the 5 uA range | -0.008 % | +/-1 % | dac, typ | schematic |
+| Ifb against 0.625 IREF, ranges 0 / 1 / 2 | +0.77 / +0.32 / -0.74 % | none | dac, typ | schematic |
+| residual after the search, 100 kOhm | 0.095 LSB (typ), -0.419 LSB (fast_hot) | +/-1.5 LSB | search, typ and fast_hot | schematic |
+| residual after the search, 1 MOhm | 0.449 LSB (typ), 0.035 LSB (fast_hot) | +/-1.5 LSB | search, typ and fast_hot | schematic |
+| residual after the search, 10 MOhm | -4.59 LSB (slow_cold), 1.21 LSB (fast_hot) | +/-1.5 LSB | search, slow_cold and fast_hot | schematic, missed |
+| V2 of one LSB at the last search decision, 1 MOhm | -7.3 mV | none | search, typ | schematic |
+| VG peak during the conversion, 100 kOhm | 6.9 mV | none | search, typ | schematic |
+
+The search runs at slow_cold on 100 kOhm and 1 MOhm, the search run at typical on 10 MOhm and the channel runs at
+typical (stop at 2.025 ms) and slow_cold (stop at 2.175 ms) end with "timestep too small" at a clock edge, so the
+1 % step (step_typ and step_1pct_1m), the channel's power and swings, and those residuals have no figure yet. The
+cause found so far and the fixes made are in doc/notes/channel-timestep.md. Every such row stands in
+signoff/pending. An earlier channel variant with reltol = 1e-3 (a scratch run, not the project's deck) converted
+conversion A at 1 MOhm with 4.58 uW over the conversion, V1 within 0.278 V and V2 within 0.090 V of VREF. That
+figure is not a sign-off figure, because the deck's own settings were changed for it.
+
+The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
+(`make seq-reset`, row seq_reset).
+
+### 3.1 Simulation cost
+
+The channel costs about 2 s of one core per clock period at typical while seven other simulations share the
+machine (a 1.5 ms scratch run of the channel deck took 4 min 52 s with reltol = 1e-3, and 8 min 57 s with a 0.2 us
+step limit). The whole channel run (566 periods) therefore takes 12 to 20 minutes on one thread, above the 15
+minutes budgeted, and the search bench is cut to the search and 40 conversion periods.
+
+### 3.2 Recorded runs
+
+The two longer sweeps are make targets and have not been run yet: `make search-sweep` (the 1 MOhm sensor over
+2 LSB in 32 steps, search alone) and `make step-100k` (a 1 % step at 100 kOhm on the 5 uA range). `make power`
+runs the channel's first 30 conversion periods with an ammeter in each block's supply and prints each block's
+share.
+
 
 ## 4 Tools
 
