@@ -105,7 +105,8 @@ specification's, held by signoff/clinic_ohm.limits.toml and the project's own ro
 | VG peak during the conversion, 100 kOhm | 6.9 mV | none | search, typ | schematic |
 
 The search runs at slow_cold on 100 kOhm and 1 MOhm, the search run at typical on 10 MOhm and the channel runs at
-typical (stop at 2.025 ms) and slow_cold (stop at 2.175 ms) end with "timestep too small" at a clock edge, so the
+typical (stop at 2.025 ms), slow_cold (2.175 ms) and fast_hot (4.205 ms), and the channel run at 100 kOhm on the 5 uA
+range (275 us), end with "timestep too small" at a clock edge, so the
 1 % step (step_typ and step_1pct_1m), the channel's power and swings, and those residuals have no figure yet. The
 cause found so far and the fixes made are in doc/notes/channel-timestep.md. Every such row stands in
 signoff/pending. An earlier channel variant with reltol = 1e-3 (a scratch run, not the project's deck) converted
@@ -129,6 +130,24 @@ The two longer sweeps are make targets and have not been run yet: `make search-s
 runs the channel's first 30 conversion periods with an ammeter in each block's supply and prints each block's
 share.
 
+
+### 3.3 Power
+
+The power bench (`make power`, typ, schematic) ran the first 30 conversion periods at 1 MOhm on the 500 nA range
+with an ammeter in each block's supply. The mean power of each block over those periods is given below, against the
+plan's allocation. It is not the power_typ row, which is taken over a whole conversion in the channel run.
+
+| Block | Power (uW) | Allocation (uW) |
+|---|---|---|
+| bias_gen, dac_bias, fb_dac | 1.064 | 1.6 |
+| DAC dump (dac_array less the sensor current) | 0.121 | 0.2 |
+| vdiv (from VREF) | 0.300 | 0.3 |
+| bias_ota | 0.879 | 0.6 |
+| int1_ota | 1.466 | 2.2 |
+| int2_ota | 0.627 | 1.0 |
+| comparator, clk_buf and cell inverters | 0.015 | 0.3 |
+| VDUMP and IREF pins | 0.111 | |
+| total, less the sensor's share | 4.584 | 12 |
 
 ## 4 Tools
 
