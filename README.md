@@ -121,7 +121,9 @@ The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its 
 The channel costs about 2 s of one core per clock period at typical while seven other simulations share the
 machine (a 1.5 ms scratch run of the channel deck took 4 min 52 s with reltol = 1e-3, and 8 min 57 s with a 0.2 us
 step limit). The whole channel run (566 periods) therefore takes 12 to 20 minutes on one thread, above the 15
-minutes budgeted, and the search bench is cut to the search and 40 conversion periods.
+minutes budgeted, and the search bench is cut to the search and 40 conversion periods. The first whole `signoff
+run` on a clean clone spent 2230 s in its spec check on 8 cores (with the longer search bench), above the 30
+minutes aimed at for CI.
 
 ### 3.2 Recorded runs
 
@@ -167,3 +169,11 @@ make test
 
 `make test` runs the measurement tests (pytest), the sequencer's Icarus tests, then `signoff run` on
 signoff/clinic_ohm.toml, and prints the open items of signoff/pending.
+
+## 5 Open items
+
+Every row not yet met and every part not yet built is listed in signoff/pending, which `make test` prints. The
+design review's findings and the runs that cover them are in doc/design_review.rst, and each design failure met so
+far has a note in doc/notes/. The planted fault tests/faults/bias_ota_compensation.patch is applied by signoff to a
+copy of the project and must make the bias_pm row fail.
+
