@@ -122,8 +122,8 @@ The channel costs about 2 s of one core per clock period at typical while seven 
 machine (a 1.5 ms scratch run of the channel deck took 4 min 52 s with reltol = 1e-3, and 8 min 57 s with a 0.2 us
 step limit). The whole channel run (566 periods) therefore takes 12 to 20 minutes on one thread, above the 15
 minutes budgeted, and the search bench is cut to the search and 40 conversion periods. The first whole `signoff
-run` on a clean clone spent 2230 s in its spec check on 8 cores (with the longer search bench), above the 30
-minutes aimed at for CI.
+run` on a clean clone spent 2230 s in its spec check on 8 cores with the longer search bench, and the last one
+1310 s with the present benches (SIGNOFF OPEN, every failing item in signoff/pending).
 
 ### 3.2 Recorded runs
 
