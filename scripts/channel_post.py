@@ -89,8 +89,6 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
     }
 
 
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/channel.dat)")

@@ -65,8 +65,6 @@ def analyse(columns, vdd, vref, iref, range_sel):
     return figures
 
 
-
-
 def main():
     parser = argparse.ArgumentParser(description="residual after the search")
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/search.dat)")
