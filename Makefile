@@ -6,11 +6,13 @@ CONFIG  := signoff/clinic_ohm.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
-.PHONY: all test unit channel power search-sweep step-100k clean
+.PHONY: all test unit channel power search-sweep step-100k clean psp-limited psp-check
 
 all: seq
 
 include mk/seq.mk
+include mk/psp.mk
+include mk/limited.mk
 
 # ---------------------------------------------------------------------------
 # Tests
