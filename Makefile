@@ -17,13 +17,21 @@ include mk/limited.mk
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-# The sign-off verdict is printed whole, then the open items; a FAIL or ERROR
-# verdict fails the target.
+# The sign-off verdict is printed whole, then the runs on the limited PSP
+# build, which go on beside it, then the open items. A FAIL or ERROR verdict,
+# or a limited run that stopped or missed a row not listed as open, fails the
+# target.
 
 test: seq
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s seq-test
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(MAKE) -s psp-check
+	@mkdir -p build
+	status=0; \
+	$(MAKE) -s limited > build/limited.log 2>&1 & limited=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$limited || status=1; \
+	cat build/limited.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 unit:

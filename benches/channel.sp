@@ -71,14 +71,6 @@ xdut vdd 0 vrefp vdumpp irefp snsp snsn clkp rstp srchp rng1p rng0p
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 valid over
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 clinic_ohm
 
-* ---------------------------------------------------------------------------
-* Solver
-* ---------------------------------------------------------------------------
-* reltol is 1e-3 here, against 1e-4 in the DC and AC benches. The figures
-* are counts of loop decisions, which a fourfold tighter reltol leaves
-* within half a code (make reltol-check), and 1e-4 costs 2.7 times the time.
-.option reltol=1e-3
-
 .control
 set num_threads=1
 save v(clkp) v(valid) v(xdut.v1) v(xdut.v2) v(snsp) v(vrefp) v(xdut.comp) v(xdut.fb_up_a) v(xdut.fb_en_a)

@@ -9,7 +9,7 @@
 LIMITED_CHECK := $(PYTHON) scripts/limited_check.py
 LIMITED_LOGS  := build/limited/logs
 
-CHANNEL_ROWS  := step_typ,step_1pct_1m,power_typ,fb_timing,v1_swing,v2_swing
+CHANNEL_ROWS  := step_typ,step_1pct_1m,power_typ,fb_timing,decisions_channel,v1_swing,v2_swing
 
 LIMITED_RUNS  := channel search_100k search_1m search_10m step_100k step_10m \
                  comparator_typ comparator_slow_cold comparator_fast_hot
@@ -26,7 +26,7 @@ limited: psp-limited seq
 	@mkdir -p $(LIMITED_LOGS)
 	@status=0; $(MAKE) -s -k -j $(words $(LIMITED_RUNS)) $(addprefix limited-,$(LIMITED_RUNS)) || status=$$?; \
 	for run in $(LIMITED_RUNS); do cat $(LIMITED_LOGS)/$$run.log; echo; done; \
-	[ $$status -eq 0 ] && echo "limited: every run completed and met its rows" \
+	[ $$status -eq 0 ] && echo "limited: every run completed, each row met or listed as open" \
 	    || echo "limited: a run stopped or missed a row"; \
 	exit $$status
 
@@ -37,7 +37,7 @@ limited-search_100k:
 	@$(LIMITED_CHECK) search --at rsensor=1e5 --at range_sel=2 --rows residual_100k > $(LIMITED_LOGS)/search_100k.log 2>&1
 
 limited-search_1m:
-	@$(LIMITED_CHECK) search --at rsensor=1e6 --at range_sel=1 --rows residual_1m > $(LIMITED_LOGS)/search_1m.log 2>&1
+	@$(LIMITED_CHECK) search --at rsensor=1e6 --at range_sel=1 --rows residual_1m,decisions_search > $(LIMITED_LOGS)/search_1m.log 2>&1
 
 limited-search_10m:
 	@$(LIMITED_CHECK) search --at rsensor=1e7 --at range_sel=0 --rows residual_10m > $(LIMITED_LOGS)/search_10m.log 2>&1

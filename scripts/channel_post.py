@@ -10,6 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 CODE_BITS = [f"code{bit}" for bit in range(13)]
+# Inputs nearer VREF than this are left to the comparator's own bench.
+DECISION_MARGIN = 2e-3
+
 VECTORS = ["clk", "valid", "v1", "v2", "vg", "vrefp", "comp", "fbup", "fben",
            "ivdd", "ivref", "ivdump", "viref", "isens"] + CODE_BITS
 
@@ -78,6 +81,11 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
         raise waves.WaveError("fb_up never changed during the conversions")
     errors += sum(not 0.45 * period < delay < 0.6 * period for delay in delays)
 
+    # Decisions against the sign of V2
+    decided = [edge for edge in rises if start < edge < end_b]
+    wrong, judged = waves.wrong_decisions(time, decided, period, columns["comp"], columns["v2"], columns["vrefp"],
+                                          half, DECISION_MARGIN)
+
     return {
         "code_a": code_a, "code_b": code_b, "step_codes": step, "ideal_step_codes": round(ideal, 3),
         "step_error_codes": round(step - ideal, 3),
@@ -85,6 +93,7 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
         "v1_peak_mv": round(swings["v1"] * 1e3, 2), "v2_peak_mv": round(swings["v2"] * 1e3, 2),
         "vg_peak_mv": round(swings["vg"] * 1e3, 3),
         "fb_follow_errors": errors,
+        "decision_errors": wrong, "decisions_judged": judged,
         "fb_delay_min_us": round(min(delays) * 1e6, 3), "fb_delay_max_us": round(max(delays) * 1e6, 3),
     }
 

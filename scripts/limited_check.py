@@ -202,7 +202,11 @@ def judge(config, bench_name, corner_name, point, found, names):
 
 def run(root, bench_name, corner_name, point, options, tag, model=LIMITED, names=()):
     config = load_config(root)
-    bench = config["benches"].get(bench_name)
+    if bench_name.endswith(".sp"):
+        bench = {"name": os.path.basename(bench_name)[:-3], "deck": bench_name}
+        bench_name = bench["name"]
+    else:
+        bench = config["benches"].get(bench_name)
     if bench is None or "deck" not in bench:
         raise CheckError(f"no deck bench {bench_name} in {CONFIG}")
     corner = config["corners"].get(corner_name)
@@ -246,6 +250,21 @@ def run(root, bench_name, corner_name, point, options, tag, model=LIMITED, names
     return folder, found, judge(config, bench_name, corner_name, point, found, names)
 
 
+def open_rows(root):
+    """Rows that signoff/pending lists as unmet designs; a reason starting 'tool:' is no such row."""
+    rows = {}
+    try:
+        with open(os.path.join(root, "signoff", "pending")) as handle:
+            for line in handle:
+                key, _, reason = line.strip().partition(" ")
+                parts = key.split(":")
+                if len(parts) == 3 and parts[1] == "spec" and not reason.strip().startswith("tool:"):
+                    rows[parts[2]] = reason.strip()
+    except OSError as error:
+        raise CheckError(f"cannot read signoff/pending: {error.strerror}") from None
+    return rows
+
+
 def parse_point(words):
     point = {}
     for word in words:
@@ -261,7 +280,7 @@ def parse_point(words):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench")
+    parser.add_argument("bench", help="a deck bench of the configuration, or a deck's path ending in .sp")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--at", action="append", default=[], help="NAME=VALUE of the run point")
     parser.add_argument("--options", default=None, help="ngspice options that override the configuration's and the deck's")
@@ -277,15 +296,22 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    name = os.path.basename(arguments.bench).removesuffix(".sp")
     where = ", ".join([arguments.corner] + [f"{name}={value:g}" for name, value in point.items()])
     print(f"{arguments.bench} on {arguments.model} ({where}), run in {os.path.relpath(folder, ROOT)}")
     for figure, value in found.items():
-        print(f"{arguments.bench}.{figure} = {value:g}")
+        print(f"{name}.{figure} = {value:g}")
+    try:
+        listed = open_rows(ROOT)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     missed = 0
     for name, value, met, limit in rows:
         shown = "no figure" if value is None else f"{value:g}"
-        print(f"row {name}: {shown} ({limit}) {'met' if met else 'MISSED'}")
-        missed += not met
+        verdict = "met" if met else "missed, listed in signoff/pending" if name in listed else "MISSED"
+        print(f"row {name}: {shown} ({limit}) {verdict}")
+        missed += not met and name not in listed
     return 1 if missed else 0
 
 

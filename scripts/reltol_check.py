@@ -1,28 +1,30 @@
 # ---------------------------------------------------------------------------
 # reltol_check.py    1 % step at two values of reltol
 # ---------------------------------------------------------------------------
-"""Run the channel at the decks' reltol and at a quarter of it, on the limited
-PSP build, and print how far the 1 % step at 1 MOhm moved."""
+"""Run the channel at the configuration's reltol and at a quarter of it, on
+the limited PSP build, and print how far the 1 % step at 1 MOhm moved."""
 
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "channel.sp")
+CONFIG = os.path.join(ROOT, "signoff", "clinic_ohm.toml")
 BOUND_CODES = 0.5
 
 
-def deck_reltol(path):
-    """The reltol that the deck sets for itself."""
+def config_reltol(path):
+    """The reltol of the configuration's [spice] options, which every deck runs at."""
     try:
-        with open(path) as handle:
-            found = re.findall(r"^\s*\.options?\b.*\breltol\s*=\s*([0-9.eE+-]+)", handle.read(), re.IGNORECASE | re.MULTILINE)
-    except OSError as error:
-        raise SystemExit(f"error: cannot read {path}: {error.strerror}")
+        with open(path, "rb") as handle:
+            options = tomllib.load(handle).get("spice", {}).get("options", "")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"error: cannot read {path}: {error}")
+    found = re.findall(r"\breltol\s*=\s*([0-9.eE+-]+)", options)
     if len(found) != 1:
-        raise SystemExit(f"error: {path} sets reltol {len(found)} times, not once")
+        raise SystemExit(f"error: {path} sets reltol {len(found)} times in [spice] options, not once")
     return float(found[0])
 
 
@@ -34,7 +36,7 @@ def step(output):
 
 
 def main():
-    base = deck_reltol(DECK)
+    base = config_reltol(CONFIG)
     tight = base / 4
     runs = {}
     for name, reltol in (("base", base), ("tight", tight)):

@@ -11,7 +11,10 @@ import waves  # noqa: E402
 
 CODE_BITS = [f"code{bit}" for bit in range(13)]
 DAC_BITS = [f"dac{bit}" for bit in range(8)]
-VECTORS = ["clk", "valid", "half", "v2", "vg", "vrefp", "isens", "idac"] + CODE_BITS + DAC_BITS
+VECTORS = ["clk", "valid", "half", "v2", "vg", "vrefp", "comp", "isens", "idac"] + CODE_BITS + DAC_BITS
+
+# Inputs nearer VREF than this are left to the comparator's own bench.
+DECISION_MARGIN = 2e-3
 
 
 def lsb(iref, range_sel):
@@ -60,6 +63,12 @@ def analyse(columns, vdd, vref, iref, range_sel):
         "vg_peak_mv": round(waves.peak(time, columns["vg"], end + period, stop, refer) * 1e3, 3),
         "dac_code": waves.word(columns, DAC_BITS, time, end + 0.5 * period, half),
     }
+
+    # Decisions against the sign of V2, search and conversion
+    wrong, judged = waves.wrong_decisions(time, rises, period, columns["comp"], columns["v2"], columns["vrefp"],
+                                          half, DECISION_MARGIN)
+    figures["decision_errors"] = wrong
+    figures["decisions_judged"] = judged
     if strobes:
         figures["code"] = waves.word(columns, CODE_BITS, time, strobes[0] + period / 2, half)
     return figures

@@ -137,3 +137,24 @@ def word(columns, bits, time, at, threshold):
             raise WaveError(f"{name} is not a number at {at:.6g} s")
         value |= (level > threshold) << weight
     return value
+
+
+# ---------------------------------------------------------------------------
+# Comparator decisions
+# ---------------------------------------------------------------------------
+# The comparator's output is high when VREF lies above V2. A decision is read
+# a quarter period after its rising edge and judged against V2 at the edge,
+# where inputs closer than margin to VREF are not judged.
+
+def wrong_decisions(time, edges, period, comp, v2, vref, half, margin):
+    """Decisions whose sign disagrees with V2 - VREF, and the number judged."""
+    wrong = judged = 0
+    for edge in edges:
+        if edge + 0.25 * period > time[-1]:
+            break
+        difference = sample(time, v2, edge) - sample(time, vref, edge)
+        if abs(difference) < margin:
+            continue
+        judged += 1
+        wrong += (sample(time, comp, edge + 0.25 * period) > half) != (difference < 0)
+    return wrong, judged

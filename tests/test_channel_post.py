@@ -21,7 +21,8 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "channel_post.
 # Synthetic channel record
 # ---------------------------------------------------------------------------
 # Clock rising at 5 us + n T. VALID high for one period at the given ends.
-# comp toggles every period, fb_up follows it half a period later.
+# comp toggles every period as V2 crosses VREF, fb_up follows it half a
+# period later.
 
 def record(code_a=4000, code_b=4265, end_a=2600e-6, swing_v1=0.2, supply=(-4e-6, -1e-8, 2e-9), sensor=4e-7,
            fb_delay=0.5, points=20):
@@ -43,7 +44,8 @@ def record(code_a=4000, code_b=4265, end_a=2600e-6, swing_v1=0.2, supply=(-4e-6,
         code = code_a if end_a <= moment < end_b else code_b if moment >= end_b else 0
         values = {"clk": clk, "valid": valid, "comp": comp, "fbup": fbup, "fben": VDD,
                   "v1": VREF + swing_v1 * math.sin(2 * math.pi * moment / (7 * PERIOD)),
-                  "v2": VREF - 0.1 * math.sin(2 * math.pi * moment / (9 * PERIOD)),
+                  "v2": VREF + (-1 if math.floor(phase + 0.25) % 2 == 0 else 1)
+                  * (0.05 + 0.05 * abs(math.sin(2 * math.pi * moment / (9 * PERIOD)))),
                   "vg": VREF + 1e-3, "vrefp": VREF, "ivdd": supply[0], "ivref": supply[1], "ivdump": supply[2],
                   "viref": 0.5, "isens": -sensor}
         values |= {f"code{bit}": VDD * (code >> bit & 1) for bit in range(13)}
@@ -80,6 +82,20 @@ def test_step_power_and_swings():
     assert figures["vg_peak_mv"] == pytest.approx(1, rel=0.01)
     assert figures["fb_follow_errors"] == 0
     assert figures["fb_delay_min_us"] == pytest.approx(5, abs=0.3)
+    assert figures["decision_errors"] == 0 and figures["decisions_judged"] > 500
+
+
+def test_decisions_against_v2_are_caught():
+    columns = record()
+    columns["comp"] = [VDD - value for value in columns["comp"]]
+    figures = channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)
+    assert figures["decision_errors"] == figures["decisions_judged"] > 500
+
+
+def test_small_inputs_are_not_judged():
+    columns = record()
+    columns["v2"] = [VREF + (value - VREF) * 0.01 for value in columns["v2"]]
+    assert channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)["decisions_judged"] == 0
 
 
 def test_negative_step_keeps_its_sign():

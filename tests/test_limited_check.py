@@ -170,3 +170,15 @@ def test_garbled_point_fails():
     with pytest.raises(limited_check.CheckError):
         limited_check.parse_point(["rsensor=1M"])
     assert limited_check.parse_point(["rsensor=1e5", "range_sel=2"]) == {"rsensor": 1e5, "range_sel": 2.0}
+
+
+def test_open_rows_leave_out_tool_rows(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "clinic_ohm:spec:residual_10m     -4.6 LSB at slow_cold\n"
+        "clinic_ohm:spec:step_typ         tool: the kit's build stops\n"
+        "model                            not built yet\n")
+    assert limited_check.open_rows(str(tmp_path)) == {"residual_10m": "-4.6 LSB at slow_cold"}
+    (tmp_path / "signoff" / "pending").unlink()
+    with pytest.raises(limited_check.CheckError):
+        limited_check.open_rows(str(tmp_path))

@@ -11,24 +11,27 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import reltol_check  # noqa: E402
 
 
-def test_deck_reltol(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.option seed=1\n.option reltol=1e-3\n.control\n.endc\n.end\n")
-    assert reltol_check.deck_reltol(str(deck)) == 1e-3
-    deck.write_text("* title\n.options method=gear reltol = 2.5e-4 rshunt=1e12\n.end\n")
-    assert reltol_check.deck_reltol(str(deck)) == 2.5e-4
+def test_config_reltol(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = "method=gear reltol=1e-4 rshunt=1e12"\n')
+    assert reltol_check.config_reltol(str(config)) == 1e-4
+    config.write_text('[spice]\noptions = "reltol = 2.5e-4"\n')
+    assert reltol_check.config_reltol(str(config)) == 2.5e-4
 
 
-def test_deck_without_or_with_two_reltols_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.option method=gear\n.end\n")
+def test_config_without_or_with_two_reltols_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = "method=gear"\n')
     with pytest.raises(SystemExit):
-        reltol_check.deck_reltol(str(deck))
-    deck.write_text("* title\n.option reltol=1e-3\n.option reltol=1e-4\n.end\n")
+        reltol_check.config_reltol(str(config))
+    config.write_text('[spice]\noptions = "reltol=1e-3 reltol=1e-4"\n')
     with pytest.raises(SystemExit):
-        reltol_check.deck_reltol(str(deck))
+        reltol_check.config_reltol(str(config))
+    config.write_text('[spice\n')
     with pytest.raises(SystemExit):
-        reltol_check.deck_reltol(str(tmp_path / "none.sp"))
+        reltol_check.config_reltol(str(config))
+    with pytest.raises(SystemExit):
+        reltol_check.config_reltol(str(tmp_path / "none.toml"))
 
 
 def test_step_parsed_or_refused():

@@ -39,7 +39,8 @@ def record(range_sel=1, residual_lsb=0.3, trial_lsb=0.8, v2_trial=-8e-3, dac_cod
         idac = sensor - (trial_lsb if searching else residual_lsb) * unit
         values = {"clk": clk, "valid": VDD if strobe <= moment < strobe + PERIOD else 0.0,
                   "half": 0.0 if searching else VDD, "v2": VREF + (v2_trial if searching else 0.0),
-                  "vg": VREF + 2e-3 * math.sin(moment / PERIOD), "vrefp": VREF, "isens": sensor, "idac": idac}
+                  "vg": VREF + 2e-3 * math.sin(moment / PERIOD), "vrefp": VREF,
+                  "comp": VDD if searching and v2_trial < 0 else 0.0, "isens": sensor, "idac": idac}
         values |= {f"code{bit}": VDD * (code >> bit & 1) * (moment >= strobe) for bit in range(13)}
         values |= {f"dac{bit}": VDD * (dac_code >> bit & 1) * (not searching) for bit in range(8)}
         columns["time"].append(moment)
@@ -78,6 +79,14 @@ def test_v2_per_lsb_code_and_peak():
     assert figures["v2_per_lsb_mv"] == pytest.approx(-10, abs=0.01)
     assert figures["dac_code"] == 204 and figures["code"] == 4100
     assert figures["vg_peak_mv"] == pytest.approx(2, rel=0.01)
+    assert figures["decision_errors"] == 0 and figures["decisions_judged"] > 40
+
+
+def test_decisions_against_v2_are_caught():
+    columns = record()
+    columns["v2"] = [2 * VREF - value for value in columns["v2"]]
+    figures = search_post.analyse(columns, VDD, VREF, IREF, 1)
+    assert figures["decision_errors"] == figures["decisions_judged"] > 40
 
 
 # ---------------------------------------------------------------------------
