@@ -13,7 +13,8 @@ The plan was reviewed before any design work by independent readings of the
 specification and the plan, which worked concrete cases by arithmetic and small
 behavioural models and ran no circuit simulation. A second reading of the plan
 added cases R1 to R3, and R4 came from the first channel simulation and changed the
-bias amplifier, so it is entered here with the same columns. The table gives each finding with its failing case, its
+bias amplifier, so it is entered here with the same columns. Rows 14, 15 and 19 come
+from the review of the first release's runs, and R5 from the runs that followed. The table gives each finding with its failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -148,3 +149,46 @@ severity, the fix and the test or run that covers it.
        SNS_N at VG - (VREF - VREF/3), so the sensor keeps 0.4 V while VG moves.
      - track bench (rows ``bias_track``, ``bias_settle``, ``bias_err``), bias
        bench (``bias_pm``), and the channel's ``step_typ``.
+   * - 14
+     - No channel or search run finishes: each stops with "timestep too
+       small" at a comparator decision, once in 200 to 900 decisions. The
+       kit's PSP 103 has no Newton limiting, an iterate runs away from a
+       latch state with nodes on a rail, and JUNCAP returns NaN.
+     - serious
+     - The comparator keeps every node on a conducting path in both clock
+       phases (tail hold, output latch without stacked devices), which runs
+       2000 decisions on the kit's build at every corner. Every long
+       transient also runs on a build of the kit's PSP source with SPICE
+       limiting added (models/psp103_limit), whose DC and AC results match
+       the kit's, and rows the kit's build cannot finish are listed with
+       'tool:' reasons.
+     - comparator_run bench (row ``cmp_run``); ``make psp-check``;
+       ``make limited``, run by ``make test`` beside ``signoff run``; the
+       reproducer tests/cases/psp103_stop.sp.
+   * - 15
+     - The comparator follows the sign of a 3 mV input only about half the
+       time. The cause was kickback, not the 0.3/2 tail: V2 restores its gate
+       through 10 kOhm and 50 fF, VREF from a stiff source, so the threshold
+       sat at +12 to +13 mV at every corner.
+     - serious
+     - Each gate holds 0.29 pF behind its 20 kOhm, so both gates move alike
+       during the decision, and the tail is 2/0.13 for a decision in under
+       2 ns. The threshold is within 0.05 mV of zero at every corner.
+     - comparator bench (rows ``cmp_decide``, ``cmp_regen``, ``cmp_power``)
+       at every corner.
+   * - 19
+     - reltol 1e-4 makes a period 2.7 times slower than 1e-3.
+     - minor
+     - reltol stays at 1e-4, because looser settings turn comparator
+       decisions around (R5). The step does not move when reltol is made
+       four times tighter.
+     - ``make reltol-check``, recorded in the README.
+   * - R5
+     - With reltol 1e-3 or 3e-4 a time step of about 1 ns strides over the
+       comparator's first nanosecond, the latch resolves against inputs of
+       38 and 91 mV, and the 1 MOhm search ends 12 LSB off.
+     - serious
+     - reltol 1e-4 in every deck, with its reason in the configuration.
+     - channel and search benches print ``decision_errors`` (rows
+       ``decisions_channel``, ``decisions_search``).
+

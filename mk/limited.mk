@@ -48,8 +48,9 @@ limited-step_100k:
 limited-step_10m:
 	@$(LIMITED_CHECK) channel --at rsensor=1e7 --at range_sel=0 --rows step_10m > $(LIMITED_LOGS)/step_10m.log 2>&1
 
-limited-comparator_%:
-	@$(LIMITED_CHECK) comparator_run --corner $* --rows cmp_run > $(LIMITED_LOGS)/comparator_$*.log 2>&1
+limited-comparator_typ limited-comparator_slow_cold limited-comparator_fast_hot:
+	@$(LIMITED_CHECK) comparator_run --corner $(@:limited-comparator_%=%) --rows cmp_run \
+	    > $(LIMITED_LOGS)/$(@:limited-%=%).log 2>&1
 
 # ---------------------------------------------------------------------------
 # Recorded runs

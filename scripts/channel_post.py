@@ -20,16 +20,22 @@ VECTORS = ["clk", "valid", "v1", "v2", "vg", "vrefp", "comp", "fbup", "fben",
 # ---------------------------------------------------------------------------
 # Ideal step
 # ---------------------------------------------------------------------------
-# The sensor sees 2/3 VREF, and one feedback current Ifb = 0.625 IREF moves
-# the code by 4096.
+# The sensor sees 2/3 VREF, and one feedback current moves the code by 4096.
+# Ifb is 0.625 IREF on range 1 and scales by ten a range.
 
-def ideal_step(vref, iref, rsensor, fall):
+def feedback_current(iref, range_sel):
+    if range_sel not in (0, 1, 2):
+        raise waves.WaveError(f"range_sel {range_sel} is not 0, 1 or 2")
+    return 0.625 * iref * 10 ** (range_sel - 1)
+
+
+def ideal_step(vref, iref, rsensor, fall, range_sel):
     volts = vref * 2 / 3
     current = volts / (rsensor * (1 - fall)) - volts / rsensor
-    return 4096 * current / (0.625 * iref)
+    return 4096 * current / feedback_current(iref, range_sel)
 
 
-def analyse(columns, vdd, vref, iref, rsensor, fall):
+def analyse(columns, vdd, vref, iref, rsensor, fall, range_sel):
     time = columns["time"]
     half = vdd / 2
 
@@ -43,7 +49,7 @@ def analyse(columns, vdd, vref, iref, rsensor, fall):
         raise waves.WaveError(f"conversions are {(end_b - end_a) / period:.2f} periods apart, not 257")
     code_a = waves.word(columns, CODE_BITS, time, end_a + period / 2, half)
     code_b = waves.word(columns, CODE_BITS, time, end_b + period / 2, half)
-    ideal = ideal_step(vref, iref, rsensor, fall)
+    ideal = ideal_step(vref, iref, rsensor, fall, range_sel)
     step = code_b - code_a
 
     # Power over conversion B, less the sensor's share
@@ -102,6 +108,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/channel.dat)")
     parser.add_argument("--rsensor", type=float, default=None, help="sensor before the fall (default: $SIGNOFF_RSENSOR)")
+    parser.add_argument("--range-sel", type=float, default=1,
+                        help="range before $SIGNOFF_RANGE_SEL, which wins when set (default: 1)")
     parser.add_argument("--fall", type=float, required=True, help="relative fall of the sensor, 0.01 for 1 %%")
     arguments = parser.parse_args()
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.dat")
@@ -109,8 +117,13 @@ def main():
     rsensor = waves.environment("SIGNOFF_RSENSOR", "channel") if "SIGNOFF_RSENSOR" in os.environ else arguments.rsensor
     if rsensor is None:
         waves.fail("no sensor value: give --rsensor or set SIGNOFF_RSENSOR")
+    range_sel = waves.environment("SIGNOFF_RANGE_SEL", "channel") if "SIGNOFF_RANGE_SEL" in os.environ \
+        else arguments.range_sel
+    if range_sel != round(range_sel):
+        waves.fail(f"range_sel {range_sel} is not a whole number")
     try:
-        figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, rsensor, arguments.fall)
+        figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, rsensor, arguments.fall,
+                           round(range_sel))
     except waves.WaveError as error:
         waves.fail(str(error))
     for name, value in figures.items():

@@ -68,11 +68,20 @@ def write(path, columns):
 # ---------------------------------------------------------------------------
 
 def test_ideal_step_is_264_8_codes():
-    assert channel_post.ideal_step(0.6, 1e-7, 1e6, 0.01) == pytest.approx(264.79, abs=0.01)
+    assert channel_post.ideal_step(0.6, 1e-7, 1e6, 0.01, 1) == pytest.approx(264.79, abs=0.01)
+
+
+def test_ideal_step_scales_with_the_range():
+    # 100 kOhm on range 2 and 10 MOhm on range 0 sit at the same share of Ifb
+    assert channel_post.ideal_step(0.6, 1e-7, 1e5, 0.01, 2) == pytest.approx(264.79, abs=0.01)
+    assert channel_post.ideal_step(0.6, 1e-7, 1e7, 0.01, 0) == pytest.approx(264.79, abs=0.01)
+    assert channel_post.ideal_step(0.6, 1e-7, 1e6, 0.01, 2) == pytest.approx(26.479, abs=0.01)
+    with pytest.raises(waves.WaveError):
+        channel_post.ideal_step(0.6, 1e-7, 1e6, 0.01, 3)
 
 
 def test_step_power_and_swings():
-    figures = channel_post.analyse(record(), VDD, VREF, IREF, 1e6, 0.01)
+    figures = channel_post.analyse(record(), VDD, VREF, IREF, 1e6, 0.01, 1)
     assert figures["code_a"] == 4000 and figures["code_b"] == 4265
     assert figures["step_error_codes"] == pytest.approx(265 - 264.79, abs=0.01)
     expected = 4e-6 * VDD + 1e-8 * VREF + 2e-9 * VREF + IREF * 0.5 - VDD * 4e-7
@@ -88,30 +97,30 @@ def test_step_power_and_swings():
 def test_decisions_against_v2_are_caught():
     columns = record()
     columns["comp"] = [VDD - value for value in columns["comp"]]
-    figures = channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)
+    figures = channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01, 1)
     assert figures["decision_errors"] == figures["decisions_judged"] > 500
 
 
 def test_small_inputs_are_not_judged():
     columns = record()
     columns["v2"] = [VREF + (value - VREF) * 0.01 for value in columns["v2"]]
-    assert channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)["decisions_judged"] == 0
+    assert channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01, 1)["decisions_judged"] == 0
 
 
 def test_negative_step_keeps_its_sign():
-    figures = channel_post.analyse(record(code_a=4265, code_b=4000), VDD, VREF, IREF, 1e6, 0.01)
+    figures = channel_post.analyse(record(code_a=4265, code_b=4000), VDD, VREF, IREF, 1e6, 0.01, 1)
     assert figures["step_error_codes"] == pytest.approx(-265 - 264.79, abs=0.01)
 
 
 def test_feedback_a_full_period_late_is_caught():
-    figures = channel_post.analyse(record(fb_delay=1.0), VDD, VREF, IREF, 1e6, 0.01)
+    figures = channel_post.analyse(record(fb_delay=1.0), VDD, VREF, IREF, 1e6, 0.01, 1)
     assert figures["fb_follow_errors"] > 200
 
 
 def test_feedback_inverted_is_caught():
     columns = record()
     columns["fbup"] = [VDD - value for value in columns["fbup"]]
-    assert channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)["fb_follow_errors"] > 200
+    assert channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01, 1)["fb_follow_errors"] > 200
 
 
 # ---------------------------------------------------------------------------
@@ -122,7 +131,7 @@ def test_one_conversion_fails():
     columns = record()
     columns["valid"] = [value if moment < 2700e-6 else 0.0 for moment, value in zip(columns["time"], columns["valid"])]
     with pytest.raises(waves.WaveError, match="two conversions"):
-        channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01)
+        channel_post.analyse(columns, VDD, VREF, IREF, 1e6, 0.01, 1)
 
 
 def run_script(path):
@@ -159,3 +168,17 @@ def test_missing_vector_fails(tmp_path):
     write(tmp_path / "channel.dat", columns)
     done = run_script(tmp_path / "channel.dat")
     assert done.returncode != 0 and "isens" in done.stderr
+
+
+def test_script_takes_the_run_point_from_the_environment(tmp_path):
+    write(tmp_path / "channel.dat", record(points=10))
+    environment = os.environ | {"SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.6", "SIGNOFF_IREF": "1e-7",
+                                "SIGNOFF_RSENSOR": "1e5", "SIGNOFF_RANGE_SEL": "2.0"}
+    done = subprocess.run([sys.executable, SCRIPT, "--data", str(tmp_path / "channel.dat"), "--fall", "0.01"],
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stderr
+    assert "step_error_codes = 0.208" in done.stdout
+    environment["SIGNOFF_RANGE_SEL"] = "two"
+    done = subprocess.run([sys.executable, SCRIPT, "--data", str(tmp_path / "channel.dat"), "--fall", "0.01"],
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode != 0

@@ -1,34 +1,50 @@
-# Channel and search runs stop with "timestep too small" at a clock edge
+# Channel and search runs stop with "timestep too small"
 
 ## 1 Failure
 
-The channel and search benches stopped with "Timestep too small" at a rising
-clock edge, at 135 us (search step 2) on the 1 MOhm typical run, at 275 us,
-315 us, 1.095 ms, 2.025 ms and other edges in variants of the same deck. The
-stop was deterministic for a given deck and moved to another edge with any
-change of the numerics (trtol, reltol, rshunt, integration method, maximum
-step, bridge edge times), so none of those options was a fix. Twice the log
-named the node VREF.
+The channel and search benches of the first release stopped with "Timestep
+too small" at a rising clock edge, once in 200 to 900 comparator decisions
+(typ 1 MOhm channel at 2.025 ms, slow_cold at 2.175 ms, fast_hot at
+4.205 ms, the 100 kOhm channel at 275 us). The stop was deterministic for a
+deck and moved to another edge with any change of the numerics. Gear and
+trapezoidal integration, reltol 1e-3 and 1e-4, maxord 1, itl4 100, vntol,
+abstol, gmin, rshunt from 1e8 to 1e12, KLU and the pivot settings each only
+moved it, and so did ten comparator topologies, input resistors, a delayed
+bridge and slower clock edges.
 
 ## 2 Cause
 
-Three causes were separated with short runs of the first 100 to 400 us.
-
-1. The comparator's input gates sat directly on VREF (100 Ohm source) and V2,
-   and the kickback of the tail edge made VREF a very stiff node.
-2. `set xtrtol=7` in the decks loosened the step control that ngspice
-   tightens when XSPICE devices are present.
-3. The sequencer's clock was bridged from the CLK pin, whose 2 ns edge
-   through the bench's 1 kOhm crosses the bridge threshold slowly at the same
-   moment as the comparator regenerates. With the co-simulation replaced by
-   fixed control levels, or with a clean edge at the bridge, the same deck ran
-   past the stop.
+With `set ngdebug` ngspice reports a NaN in the solution at every retry of
+the stop. The kit's PSP 103 has no Newton limiting, so a Newton iterate from
+a latch state whose nodes have collapsed onto a rail runs away to megavolts
+and JUNCAP returns NaN there. The note on PSP 103 Newton limiting gives the
+mechanism, a minimal reproducer (tests/cases/psp103_stop.sp, which stops at
+4.565 ms at typ on the kit's build) and the project's limiting patch.
 
 ## 3 Fix
 
-The comparator's inputs are behind 20 kOhm rppd resistors, the decks leave
-trtol as ngspice sets it, and the sequencer's clock comes from the CLK pin
-through a two-inverter buffer cell (clk_buf), so the bridge sees a sharp
-edge. The 1 MOhm channel deck then ran 400 us without a stop where it had
-stopped at 135 us. The outcome of the whole runs is given in the README with
-the run that made it; a run that still stops is listed in signoff/pending.
+Two things were done, since the model itself cannot be changed in sign-off.
+
+1. The comparator keeps every node on a conducting path in both clock phases
+   (a tail hold device in reset, an output latch without stacked devices).
+   With it the kit's build runs the comparator through 2000 decisions at
+   every corner. The note on comparator transients that stop with the kit's
+   model records the three attempts.
+2. Every long transient also runs on the limited build (`make limited`,
+   which `make test` runs beside `signoff run`). Its figures stand in for
+   rows that the kit's build cannot finish, and each such row is listed in
+   signoff/pending with a reason that starts with 'tool:'.
+
+A run that finishes on the kit's build is no proof that the stop is gone,
+because a netlist that differed only in junction areas ran past it. The
+channel runs on the 5 uA and 50 nA ranges still stop on the kit's build (the
+README gives the stop times of the last run).
+
+## 4 Earlier measures kept
+
+The comparator's inputs sit behind 20 kOhm rppd resistors, the decks leave
+trtol as ngspice sets it for XSPICE devices (1), and the sequencer's clock
+comes from the CLK pin through a two-inverter buffer cell (clk_buf), so the
+bridge sees a sharp edge. These were first taken for the stop and are kept
+for their own reasons: less kickback on V2, tight step control, and a clean
+clock into the logic.
