@@ -47,9 +47,10 @@ channel: seq
 power: seq
 	$(SIGNOFF) sim $(CONFIG) power --corner typ
 
-# Search alone, the 1 MOhm sensor moved over 2 LSB in 32 steps
-search-sweep: seq
-	$(SIGNOFF) sim $(CONFIG) search --corner typ --at range_sel=1 --at rsensor=$$($(PYTHON) scripts/sweep_points.py)
+# Search alone on the limited build, the 1 MOhm sensor moved over 2 LSB in
+# 32 steps, three runs at a time
+search-sweep: psp-limited seq
+	$(PYTHON) scripts/search_sweep.py --jobs 3
 
 # 1 % step at 100 kOhm on the 5 uA range
 step-100k: seq

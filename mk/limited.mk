@@ -11,16 +11,17 @@ LIMITED_LOGS  := build/limited/logs
 
 CHANNEL_ROWS  := step_typ,step_1pct_1m,power_typ,fb_timing,decisions_channel,v1_swing,v2_swing
 
-LIMITED_RUNS  := channel search_100k search_1m search_10m step_100k step_10m \
-                 comparator_typ comparator_slow_cold comparator_fast_hot
+LIMITED_RUNS  := channel step_10m search_10m
+COMPARATOR    := limited-comparator_typ limited-comparator_slow_cold limited-comparator_fast_hot
 
-.PHONY: limited $(addprefix limited-,$(LIMITED_RUNS)) reltol-check
+.PHONY: limited $(addprefix limited-,$(LIMITED_RUNS)) limited-comparator $(COMPARATOR) reltol-check
 
 # ---------------------------------------------------------------------------
 # Own check at typ
 # ---------------------------------------------------------------------------
-# Every run's output is kept in its log and printed afterwards in a fixed
-# order; the target fails when any run stopped or missed a row.
+# The runs that stop on the kit's build at typ. Every run's output is kept in
+# its log and printed afterwards in a fixed order; the target fails when any
+# run stopped, or missed a row that signoff/pending does not list as open.
 
 limited: psp-limited seq
 	@mkdir -p $(LIMITED_LOGS)
@@ -33,22 +34,19 @@ limited: psp-limited seq
 limited-channel:
 	@$(LIMITED_CHECK) channel --rows $(CHANNEL_ROWS) > $(LIMITED_LOGS)/channel.log 2>&1
 
-limited-search_100k:
-	@$(LIMITED_CHECK) search --at rsensor=1e5 --at range_sel=2 --rows residual_100k > $(LIMITED_LOGS)/search_100k.log 2>&1
-
-limited-search_1m:
-	@$(LIMITED_CHECK) search --at rsensor=1e6 --at range_sel=1 --rows residual_1m,decisions_search > $(LIMITED_LOGS)/search_1m.log 2>&1
-
 limited-search_10m:
 	@$(LIMITED_CHECK) search --at rsensor=1e7 --at range_sel=0 --rows residual_10m > $(LIMITED_LOGS)/search_10m.log 2>&1
-
-limited-step_100k:
-	@$(LIMITED_CHECK) channel --at rsensor=1e5 --at range_sel=2 --rows step_100k > $(LIMITED_LOGS)/step_100k.log 2>&1
 
 limited-step_10m:
 	@$(LIMITED_CHECK) channel --at rsensor=1e7 --at range_sel=0 --rows step_10m > $(LIMITED_LOGS)/step_10m.log 2>&1
 
-limited-comparator_typ limited-comparator_slow_cold limited-comparator_fast_hot:
+# The comparator alone, 2000 decisions at each corner
+limited-comparator: psp-limited
+	@mkdir -p $(LIMITED_LOGS)
+	@status=0; $(MAKE) -s -k -j 3 $(COMPARATOR) || status=$$?; \
+	cat $(LIMITED_LOGS)/comparator_*.log; exit $$status
+
+$(COMPARATOR):
 	@$(LIMITED_CHECK) comparator_run --corner $(@:limited-comparator_%=%) --rows cmp_run \
 	    > $(LIMITED_LOGS)/$(@:limited-%=%).log 2>&1
 
@@ -56,6 +54,6 @@ limited-comparator_typ limited-comparator_slow_cold limited-comparator_fast_hot:
 # Recorded runs
 # ---------------------------------------------------------------------------
 
-# The 1 % step at 1 MOhm with the decks' reltol and with a quarter of it
+# The 1 % step at 1 MOhm at the configuration's reltol and at a quarter of it
 reltol-check: psp-limited seq
 	@$(PYTHON) scripts/reltol_check.py

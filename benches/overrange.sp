@@ -1,0 +1,91 @@
+* clinic-ohm over-range: reset, search and the first conversion at one sensor
+* ---------------------------------------------------------------------------
+* overrange.sp    OVER flag of a bad sensor
+* ---------------------------------------------------------------------------
+
+.include ../cells/clinic_ohm.spice
+
+* ---------------------------------------------------------------------------
+* Conditions
+* ---------------------------------------------------------------------------
+* The first VALID strobe rises at 3.09 ms, after the reset and its
+* synchroniser (40 us), 48 search periods, the clear period and 256
+* conversion periods. The record runs six periods beyond it.
+.param rsensor   = 1e12
+.param range_sel = 1
+.param period    = 10u
+.param tstop     = 3150u
+.csparam tstop = {tstop}
+.param rng1 = {range_sel > 1.5 ? vdd : 0}
+.param rng0 = {abs(range_sel - 1) < 0.5 ? vdd : 0}
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vdd      vdd     0        {vdd}
+* Each reference is decoupled at the pin, as a reference buffer's output is.
+vrefsrc  vref_s  0        {vref}
+rref     vref_s  vrefp    100
+crefp    vrefp   0        20p
+vdumpsrc vdump_s 0        {vref}
+rdump    vdump_s vdumpp   100
+cdumpp   vdumpp  0        20p
+iiref    0       irefp    {iref}
+riref    irefp   0        100G
+cirefp   irefp   0        1p
+
+* ---------------------------------------------------------------------------
+* Digital inputs, 1 kOhm and 2 ns edges
+* ---------------------------------------------------------------------------
+vclk     clk_s   0  pulse(0 {vdd} 5u 2n 2n 4.998u {period})
+rclk     clk_s   clkp 1k
+vrst     rst_s   0  pwl(0 0 12u 0 12.002u {vdd})
+rrst     rst_s   rstp 1k
+vsearch  srch_s  0  0
+rsearch  srch_s  srchp 1k
+vrng1    rng1_s  0  {rng1}
+rrng1    rng1_s  rng1p 1k
+vrng0    rng0_s  0  {rng0}
+rrng0    rng0_s  rng0p 1k
+
+* Pad and routing load of each input pin
+cclkp    clkp    0  0.5p
+crstp    rstp    0  0.5p
+csrchp   srchp   0  0.5p
+crng1p   rng1p   0  0.5p
+crng0p   rng0p   0  0.5p
+
+* ---------------------------------------------------------------------------
+* Sensor
+* ---------------------------------------------------------------------------
+* A fixed resistor with 5 pF at each end. 1e12 stands for an open sensor
+* and 1e3 for a shorted one.
+vsens    snsp    sensa 0
+rsens    sensa   snsn  {rsensor}
+csnsp    snsp    0     5p
+csnsn    snsn    0     5p
+
+* ---------------------------------------------------------------------------
+* Channel
+* ---------------------------------------------------------------------------
+xdut vdd 0 vrefp vdumpp irefp snsp snsn clkp rstp srchp rng1p rng0p
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 valid over
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 clinic_ohm
+
+.control
+set num_threads=1
+save v(clkp) v(valid) v(over) v(xdut.v1) v(xdut.v2) v(snsp) v(vrefp) v(xdut.comp)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
++ v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) v(dac7)
+tran 1u $&tstop
+let clk = v(clkp)
+let v1 = v(xdut.v1)
+let v2 = v(xdut.v2)
+let vg = v(snsp)
+let vrefp = v(vrefp)
+let comp = v(xdut.comp)
+set wr_singlescale
+set wr_vecnames
+wrdata overrange.dat clk valid over v1 v2 vg vrefp comp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+.endc
+.end
