@@ -99,8 +99,9 @@ severity, the fix and the test or run that covers it.
      - minor
      - OVER at a search end of 0 or 255, on a clipped code or 32 decisions of
        one sign; a RANGE change starts a search.
-     - Icarus tests ``over_test`` and ``range_test``. The channel run with a 50 %
-       rise of the sensor is not built yet and is listed as open.
+     - Icarus tests ``over_test`` and ``range_test``; overrange bench with an
+       open, a shorted and a 600 kOhm sensor (rows ``over_open``,
+       ``over_short``, ``over_large``).
    * - 12
      - V2 peaks of 0.28 to 0.36 V at half scale.
      - minor

@@ -77,67 +77,97 @@ The IP's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the schematic (every cell as transistors, with estimated wire loads). Each names the
-bench and corner of `signoff sim signoff/clinic_ohm.toml BENCH --corner CORNER` that made it. The limits are the
-specification's, held by signoff/clinic_ohm.limits.toml and the project's own rows in signoff/clinic_ohm.toml.
+Every figure below comes from the schematic (every cell as transistors, with estimated wire loads). Two builds of
+the kit's PSP 103 MOS model are used. The sign-off figures come from `signoff run` and `signoff sim`, which load the
+kit's compiled model. That model has no Newton limiting, so some long transients stop with "timestep too small" at
+a comparator decision (section 3.2). Those runs are repeated by `make limited` on the project's limited build of the
+same source (models/psp103_limit), whose DC and AC results match the kit's within 1e-6 (`make psp-check`). The
+limits are the specification's, held by signoff/clinic_ohm.limits.toml, and the project's own rows in
+signoff/clinic_ohm.toml.
 
-| Figure | Value | Limit | Run | View |
+### 3.1 Main function and loop
+
+The figures of the whole channel and of the search are given below. "kit" names a `signoff run` bench on the kit's
+build, "limited" a `make limited` run or a `scripts/limited_check.py` run on the limited build, at the corner given.
+The channel converts at 1 MOhm on the 500 nA range unless stated.
+
+| Figure | Value | Limit | Run | Row |
 |---|---|---|---|---|
-| int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB | >= 55 dB | int1, typ | schematic |
-| int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg | >= 60 deg | int1, typ | schematic |
-| int1 gain and margin, worst of slow_cold and fast_hot | 71.1 dB, 79.2 deg | as above | int1, slow_cold and fast_hot | schematic |
-| int2 gain and phase margin | 67.6 dB, 68.5 deg | >= 55 dB, >= 60 deg | int2, typ | schematic |
-| int2, worst of slow_cold and fast_hot | 62.7 dB, 65.5 deg | as above | int2, slow_cold and fast_hot | schematic |
-| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.1 to 102.8 deg | >= 60 deg | bias, typ | schematic |
-| bias amplifier, worst of slow_cold and fast_hot | 64.1 deg | >= 60 deg | bias, slow_cold and fast_hot | schematic |
-| SNS_N tracking of VG (gain) | 0.9998 | 0.95 to 1.05 | track, typ | schematic |
-| bias amplifier supply current | 0.717 uA | <= 0.8 uA | track, typ | schematic |
-| sensor voltage error at 100 kOhm | -0.40 mV | +/-0.2 mV | track, typ | schematic, missed |
-| sensor voltage settling after a 4 mV step of VG | 4.9 us | <= 0.5 us | track, typ | schematic, missed |
-| DAC DNL, no mismatch | 0.004 LSB | <= 0.8 LSB | dac, typ | schematic |
-| DAC DNL, worst of 20 mismatch samples | 0.714 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples | schematic array |
-| DAC full scale on the 5 uA range | -0.008 % | +/-1 % | dac, typ | schematic |
-| Ifb against 0.625 IREF, ranges 0 / 1 / 2 | +0.77 / +0.32 / -0.74 % | none | dac, typ | schematic |
-| residual after the search, 100 kOhm | 0.095 LSB (typ), -0.419 LSB (fast_hot) | +/-1.5 LSB | search, typ and fast_hot | schematic |
-| residual after the search, 1 MOhm | 0.449 LSB (typ), 0.035 LSB (fast_hot) | +/-1.5 LSB | search, typ and fast_hot | schematic |
-| residual after the search, 10 MOhm | -4.59 LSB (slow_cold), 1.21 LSB (fast_hot) | +/-1.5 LSB | search, slow_cold and fast_hot | schematic, missed |
-| V2 of one LSB at the last search decision, 1 MOhm | -7.3 mV | none | search, typ | schematic |
-| VG peak during the conversion, 100 kOhm | 6.9 mV | none | search, typ | schematic |
+| 1 % step at 1 MOhm, less 264.79 codes | -0.79 codes (codes 4159 and 4423) | +/-4 codes | channel, typ, limited | step_typ |
+| the same at slow_cold | +0.21 codes (codes 5802 and 6067) | +/-4 codes | channel, slow_cold, kit | step_1pct_1m |
+| 1 % step at 100 kOhm, 5 uA range | +1.21 codes (codes 4104 and 4370) | +/-4 codes | channel, typ, kit | step_100k |
+| 1 % step at 10 MOhm, 50 nA range | -1.79 codes (codes 4188 and 4451) | +/-4 codes | channel, typ, limited | step_10m |
+| power over conversion B, 500 nA range | 4.576 uW | <= 12 uW | channel, typ, limited | power_typ |
+| power, 5 uA and 50 nA ranges | 23.86 uW and 3.895 uW | none | channel at 100 kOhm (kit) and 10 MOhm (limited), typ | |
+| V1 and V2 peaks against VREF | 277.8 mV and 89.5 mV | 350 mV and 300 mV | channel, typ, limited | v1_swing, v2_swing |
+| the same at slow_cold | 237.5 mV and 99.2 mV | as above | channel, slow_cold, kit | v1_swing, v2_swing |
+| feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, typ, limited | fb_timing |
+| decisions against V2 beyond 2 mV | 0 of 493 | 0 | channel, typ, limited | decisions_channel |
+| residual after the search, 100 kOhm | 0.095 / 0.296 / -0.419 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit | residual_100k |
+| residual after the search, 1 MOhm | 0.449 / 1.350 / 0.034 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit | residual_1m |
+| residual after the search, 10 MOhm | 0.602 / -4.59 / 1.21 LSB | +/-1.5 LSB | search, typ (limited) / slow_cold / fast_hot (kit) | residual_10m, missed |
+| search decisions against V2 beyond 2 mV | 0 at every corner | 0 | search at 1 MOhm, kit | decisions_search |
+| open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit and limited | over_open, over_short, over_large |
+| residual over 2 LSB in 32 steps at 1 MOhm | worst +0.546 LSB | +/-1.0 LSB | `make search-sweep`, typ, limited | |
 
-The search runs at slow_cold on 100 kOhm and 1 MOhm, the search run at typical on 10 MOhm and the channel runs at
-typical (stop at 2.025 ms), slow_cold (2.175 ms) and fast_hot (4.205 ms), and the channel run at 100 kOhm on the 5 uA
-range (275 us), end with "timestep too small" at a clock edge, so the
-1 % step (step_typ and step_1pct_1m), the channel's power and swings, and those residuals have no figure yet. The
-cause found so far and the fixes made are in doc/notes/channel-timestep.md. Every such row stands in
-signoff/pending. An earlier channel variant with reltol = 1e-3 (a scratch run, not the project's deck) converted
-conversion A at 1 MOhm with 4.58 uW over the conversion, V1 within 0.278 V and V2 within 0.090 V of VREF. That
-figure is not a sign-off figure, because the deck's own settings were changed for it.
+On the kit's build the channel runs at typ (5.035 ms), fast_hot (4.035 ms) and at 10 MOhm (4.435 ms), and the search
+at 10 MOhm at typ (275 us) stop, so their rows stand in signoff/pending with reasons that start with 'tool:'. The
+runs that finish on both builds agree: the 100 kOhm and 1 MOhm searches at typ give the same residuals to 1e-4 LSB,
+and the three over-range runs the same codes. At slow_cold the 1 MOhm channel ends its search 13 LSB off (code A
+5802), although the search bench reads a residual of 1.35 LSB there, and the 10 MOhm search ends 4.6 LSB off. The
+reset dumps C1 onto VG after each railed trial (doc/notes, residual-10m-slow-cold). Both are open items.
+
+### 3.2 Comparator and model build
+
+The comparator is a StrongARM latch with a held output, redesigned after it followed the sign of a 3 mV input only
+half the time (doc/notes, comparator-regeneration). Its figures, from the comparator and comparator_run benches of
+`signoff run` on the kit's build, are given below.
+
+| Figure | typ | slow_cold | fast_hot | Limit | Row |
+|---|---|---|---|---|---|
+| wrong decisions of 16 at +/-1 mV and +/-0.5 mV | 0 | 0 | 0 | 0 | cmp_decide |
+| clock edge to output | 1.37 ns | 1.93 ns | 1.09 ns | <= 5 ns | cmp_regen |
+| offset, threshold step 0.05 mV | -0.025 mV | 0.0 mV | 0.0 mV | none | |
+| kickback at the V2 pin | 7.4 mV | 5.7 mV | 9.6 mV | none | |
+| power at 100 kHz | 0.011 uW | | | <= 0.3 uW | cmp_power |
+| decisions completed of 2000, 3 mV sine | 2000 | 2000 | 2000 | 2000 | cmp_run |
+
+The comparator keeps every node on a conducting path in both clock phases, so the kit's build runs it alone through
+2000 decisions at every corner, and so does the limited build (`make limited-comparator`, no sign error). The
+reproducer tests/cases/psp103_stop.sp, the same latch without its tail hold, stops at 4.565 ms on the kit's build and
+runs to its end on the limited one (doc/notes, psp103-newton-limiting).
+
+The solver runs at reltol 1e-4. At 1e-3 and 3e-4 the step control strides over the comparator's first nanosecond,
+and the latch resolves against inputs of tens of millivolts (doc/notes, channel-reltol-decisions). The two runs of
+`make reltol-check` were made with the same commands by hand: the 1 MOhm channel at typ on the limited build gave
+codes 4159 and 4423 at reltol 1e-4 and at 2.5e-5 alike, so the step moved by 0 codes.
+
+### 3.3 Amplifiers and DAC
+
+The block benches give the figures below (`signoff run`, kit's build).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB, worst 71.1 dB | >= 55 dB | int1, typ; worst at fast_hot |
+| int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg, worst 79.2 deg | >= 60 deg | int1, typ; worst at slow_cold |
+| int2 gain and phase margin | 67.6 dB and 70.4 deg, worst 62.6 dB and 67.6 deg | >= 55 dB, >= 60 deg | int2, typ; worst at fast_hot and slow_cold |
+| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.1 to 102.8 deg, worst 64.1 deg | >= 60 deg | bias, typ; worst at fast_hot |
+| SNS_N tracking of VG | 0.9998, worst 0.9874 | 0.95 to 1.05 | track, typ; worst at fast_hot |
+| bias amplifier supply current | 0.717 uA, worst 0.721 uA | <= 0.8 uA | track, typ; worst at slow_cold |
+| sensor voltage error at 100 kOhm | -0.40 mV | +/-0.2 mV | track, typ, missed |
+| sensor voltage settling after a 4 mV step of VG | 4.9 us, worst 5.3 us | <= 0.5 us | track, typ; worst at slow_cold, missed |
+| DAC DNL, worst of 20 mismatch samples | 0.716 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples |
+| DAC full scale on the 5 uA range | -0.008 %, -0.566 %, +0.572 % | +/-1 % | dac, typ, slow_cold, fast_hot |
 
 The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
-(`make seq-reset`, row seq_reset).
+(row seq_reset).
 
-### 3.1 Simulation cost
+### 3.4 Power
 
-The channel costs about 2 s of one core per clock period at typical while seven other simulations share the
-machine (a 1.5 ms scratch run of the channel deck took 4 min 52 s with reltol = 1e-3, and 8 min 57 s with a 0.2 us
-step limit). The whole channel run (566 periods) therefore takes 12 to 20 minutes on one thread, above the 15
-minutes budgeted, and the search bench is cut to the search and 40 conversion periods. The first whole `signoff
-run` on a clean clone spent 2230 s in its spec check on 8 cores with the longer search bench, and the last one
-1310 s with the present benches (SIGNOFF OPEN, every failing item in signoff/pending).
-
-### 3.2 Recorded runs
-
-The two longer sweeps are make targets and have not been run yet: `make search-sweep` (the 1 MOhm sensor over
-2 LSB in 32 steps, search alone) and `make step-100k` (a 1 % step at 100 kOhm on the 5 uA range). `make power`
-runs the channel's first 30 conversion periods with an ammeter in each block's supply and prints each block's
-share.
-
-
-### 3.3 Power
-
-The power bench (`make power`, typ, schematic) ran the first 30 conversion periods at 1 MOhm on the 500 nA range
-with an ammeter in each block's supply. The mean power of each block over those periods is given below, against the
-plan's allocation. It is not the power_typ row, which is taken over a whole conversion in the channel run.
+The power bench (`signoff sim signoff/clinic_ohm.toml power --corner typ`, kit's build) ran the first 30 conversion
+periods at 1 MOhm on the 500 nA range with an ammeter in each block's supply. The mean power of each block over
+those periods is given below, against the plan's allocation. It is not the power_typ row, which is taken over a whole
+conversion.
 
 | Block | Power (uW) | Allocation (uW) |
 |---|---|---|
@@ -147,17 +177,27 @@ plan's allocation. It is not the power_typ row, which is taken over a whole conv
 | bias_ota | 0.879 | 0.6 |
 | int1_ota | 1.466 | 2.2 |
 | int2_ota | 0.627 | 1.0 |
-| comparator, clk_buf and cell inverters | 0.015 | 0.3 |
-| VDUMP and IREF pins | 0.111 | |
-| total, less the sensor's share | 4.584 | 12 |
+| comparator, clk_buf and cell inverters | 0.016 | 0.3 |
+| VDUMP and IREF pins | 0.114 | |
+| total, less the sensor's share | 4.587 | 12 |
+
+On the 5 uA range int1 runs at ten times its current, and the channel draws 23.86 uW there (section 3.1). The plan
+has no allocation for that range.
+
+### 3.5 Simulation cost
+
+At reltol 1e-4 the 1 MOhm channel (568 periods) took 1064 s on one thread on the limited build while seven other
+simulations shared the machine, about 1.9 s a period, above the 15 minutes budgeted for it. The whole `signoff run`
+took 46 minutes on 8 cores with `make limited` and other runs beside it, above the 30 minutes aimed at. Both are
+listed in signoff/pending.
 
 ## 4 Tools
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of
 this repository. It runs the benches of signoff/clinic_ohm.toml at the corners and holds each figure to the
 specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
-stands in signoff/pending. The other tools are ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, Icarus Verilog
-13, GNU Make and Python 3 with pytest and NumPy.
+stands in signoff/pending. The other tools are ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, OpenVAF for
+the limited PSP build, Icarus Verilog 13, GNU Make, patch and Python 3 with pytest and NumPy.
 
 Two commands cover normal use. The first runs the whole channel at typical, and the second runs every test, as
 .ci/run does.
@@ -167,13 +207,20 @@ make channel
 make test
 ```
 
-`make test` runs the measurement tests (pytest), the sequencer's Icarus tests, then `signoff run` on
-signoff/clinic_ohm.toml, and prints the open items of signoff/pending.
+`make test` runs the measurement tests (pytest), the sequencer's Icarus tests and `make psp-check`, then
+`signoff run` on signoff/clinic_ohm.toml with `make limited` beside it, and prints the open items of
+signoff/pending. `make limited` builds the limited PSP model (`make psp-limited`) and runs, on it, the channel at
+1 MOhm and at 10 MOhm and the 10 MOhm search at typ, which stop on the kit's build. It fails when a run stops or
+misses a row that signoff/pending does not list as a design miss.
+
+The recorded runs are make targets: `make search-sweep` (the 1 MOhm search over 2 LSB in 32 steps, limited build),
+`make step-100k` (the 1 % step at 100 kOhm on the 5 uA range, kit's build), `make reltol-check`, `make power` and
+`make limited-comparator`.
 
 ## 5 Open items
 
-Every row not yet met and every part not yet built is listed in signoff/pending, which `make test` prints. The
-design review's findings and the runs that cover them are in doc/design_review.rst, and each design failure met so
-far has a note in doc/notes/. The planted fault tests/faults/bias_ota_compensation.patch is applied by signoff to a
-copy of the project and must make the bias_pm row fail.
-
+Every row not yet met and every part not yet built is listed in signoff/pending, which `make test` prints. A row
+whose reason starts with 'tool:' stops on the kit's build, and `make limited` gives its figure at typ. The design
+review's findings and the runs that cover them are in doc/design_review.rst, and each design failure met so far has
+a note in doc/notes/. The planted fault tests/faults/bias_ota_compensation.patch is applied by signoff to a copy of
+the project and must make the bias_pm row fail.
