@@ -121,13 +121,8 @@ def main():
         else arguments.range_sel
     if range_sel != round(range_sel):
         waves.fail(f"range_sel {range_sel} is not a whole number")
-    try:
-        figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, rsensor, arguments.fall,
-                           round(range_sel))
-    except waves.WaveError as error:
-        waves.fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    waves.print_figures(lambda: analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, rsensor,
+                                        arguments.fall, round(range_sel)))
 
 
 if __name__ == "__main__":

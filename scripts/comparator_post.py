@@ -154,16 +154,14 @@ def main():
     arguments = parser.parse_args()
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.bench + ".dat")
     vdd = waves.environment("SIGNOFF_VDD", arguments.bench)
-    try:
+
+    def analysis():
         columns = waves.read_wrdata(data, ["time"] + VECTORS)
         if arguments.bench == "comparator":
-            figures = analyse_short(columns, vdd, arguments.period, arguments.small)
-        else:
-            figures = analyse_run(columns, vdd, arguments.period)
-    except waves.WaveError as error:
-        waves.fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+            return analyse_short(columns, vdd, arguments.period, arguments.small)
+        return analyse_run(columns, vdd, arguments.period)
+
+    waves.print_figures(analysis)
 
 
 if __name__ == "__main__":

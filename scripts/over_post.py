@@ -64,12 +64,7 @@ def main():
     arguments = parser.parse_args()
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "overrange.dat")
     vdd = waves.environment("SIGNOFF_VDD", "overrange")
-    try:
-        figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd)
-    except waves.WaveError as error:
-        waves.fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    waves.print_figures(lambda: analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd))
 
 
 if __name__ == "__main__":

@@ -81,12 +81,7 @@ def main():
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "search.dat")
     vdd, vref, iref = (waves.environment(name, "search") for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IREF"))
     range_sel = waves.environment("SIGNOFF_RANGE_SEL", "search")
-    try:
-        figures = analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, round(range_sel))
-    except waves.WaveError as error:
-        waves.fail(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    waves.print_figures(lambda: analyse(waves.read_wrdata(data, ["time"] + VECTORS), vdd, vref, iref, round(range_sel)))
 
 
 if __name__ == "__main__":

@@ -16,6 +16,16 @@ def fail(message):
     sys.exit(1)
 
 
+def print_figures(analysis):
+    """Print each figure that analysis() returns as 'name = value'; a WaveError fails."""
+    try:
+        figures = analysis()
+    except WaveError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 def environment(name, bench):
     """A number that the bench passes in the environment; a missing or garbled one fails."""
     value = os.environ.get(name)
