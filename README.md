@@ -186,10 +186,11 @@ has no allocation for that range.
 
 ### 3.5 Simulation cost
 
-At reltol 1e-4 the 1 MOhm channel (568 periods) took 1064 s on one thread on the limited build while seven other
-simulations shared the machine, about 1.9 s a period, above the 15 minutes budgeted for it. The whole `signoff run`
-took 46 minutes on 8 cores with `make limited` and other runs beside it, above the 30 minutes aimed at. Both are
-listed in signoff/pending.
+At reltol 1e-4 one clock period of the channel costs about 1.8 s of one core while the other simulations of a
+`make test` share the machine. In a clean-clone .ci/run on 8 cores the 1 MOhm channel (568 periods) took 1051 s on
+the limited build and the slow_cold one 996 s on the kit's build, above the 15 minutes budgeted for a channel run,
+which is listed in signoff/pending. That .ci/run took 23 minutes in all, 1357 s of it in the sign-off's spec check
+with `make limited` beside it.
 
 ## 4 Tools
 
