@@ -70,9 +70,9 @@ def corner_header(corner, models):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-# The deck's title line is kept, its includes of the project's cells become
-# absolute, and the corner's and the run point's parameters follow the deck's
-# own, since a later .param wins in ngspice.
+# The deck's title line is kept, the levels it includes above the leaf cells
+# are written in, and the corner's and the run point's parameters follow the
+# deck's own, since a later .param wins in ngspice.
 
 def assemble(root, config, bench, corner, point, options):
     pdk = os.environ.get("PDK_ROOT")
