@@ -71,8 +71,9 @@ never taken as converged. Two details of OpenVAF matter:
 reverse VDS and bulk bias up to 0.4 V forward, terminal admittances from
 1 kHz to 100 GHz, sg13_lv_nmos and sg13_lv_pmos at mos_tt) on both builds.
 Every figure agrees within 1e-6 relative plus 1 fA, and a run with every W
-scaled by 1.001 is reported as different. Junction limiting alone or gate
-limiting alone did not remove the stop.
+scaled by 1.001 is reported as different. In the first diagnosis of the stop,
+junction limiting alone or gate limiting alone did not remove it. That was
+not run again with this patch.
 
 ## 5 Use in this project
 
