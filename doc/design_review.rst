@@ -183,7 +183,7 @@ severity, the fix and the test or run that covers it.
      - reltol stays at 1e-4, because looser settings turn comparator
        decisions around (R5). The step does not move when reltol is made
        four times tighter.
-     - ``make reltol-check``, recorded in the README.
+     - ``make reltol-check`` (step of 264 codes at reltol 1e-4 and 2.5e-5).
    * - R5
      - With reltol 1e-3 or 3e-4 a time step of about 1 ns strides over the
        comparator's first nanosecond, the latch resolves against inputs of

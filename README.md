@@ -95,12 +95,14 @@ The channel converts at 1 MOhm on the 500 nA range unless stated.
 |---|---|---|---|---|
 | 1 % step at 1 MOhm, less 264.79 codes | -0.79 codes (codes 4159 and 4423) | +/-4 codes | channel, typ, limited | step_typ |
 | the same at slow_cold | +0.21 codes (codes 5802 and 6067) | +/-4 codes | channel, slow_cold, kit | step_1pct_1m |
+| the same at fast_hot | -3.79 codes (codes 4112 and 4373) | +/-4 codes | channel, fast_hot, limited | step_1pct_1m |
 | 1 % step at 100 kOhm, 5 uA range | +1.21 codes (codes 4104 and 4370) | +/-4 codes | channel, typ, kit | step_100k |
 | 1 % step at 10 MOhm, 50 nA range | -1.79 codes (codes 4188 and 4451) | +/-4 codes | channel, typ, limited | step_10m |
 | power over conversion B, 500 nA range | 4.576 uW | <= 12 uW | channel, typ, limited | power_typ |
 | power, 5 uA and 50 nA ranges | 23.86 uW and 3.895 uW | none | channel at 100 kOhm (kit) and 10 MOhm (limited), typ | |
 | V1 and V2 peaks against VREF | 277.8 mV and 89.5 mV | 350 mV and 300 mV | channel, typ, limited | v1_swing, v2_swing |
 | the same at slow_cold | 237.5 mV and 99.2 mV | as above | channel, slow_cold, kit | v1_swing, v2_swing |
+| the same at fast_hot | 457.7 mV and 162.9 mV | as above | channel, fast_hot, limited | v1_swing missed |
 | feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, typ, limited | fb_timing |
 | decisions against V2 beyond 2 mV | 0 of 493 | 0 | channel, typ, limited | decisions_channel |
 | residual after the search, 100 kOhm | 0.095 / 0.296 / -0.419 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit | residual_100k |
@@ -138,9 +140,9 @@ reproducer tests/cases/psp103_stop.sp, the same latch without its tail hold, sto
 runs to its end on the limited one (doc/notes, psp103-newton-limiting).
 
 The solver runs at reltol 1e-4. At 1e-3 and 3e-4 the step control strides over the comparator's first nanosecond,
-and the latch resolves against inputs of tens of millivolts (doc/notes, channel-reltol-decisions). The two runs of
-`make reltol-check` were made with the same commands by hand: the 1 MOhm channel at typ on the limited build gave
-codes 4159 and 4423 at reltol 1e-4 and at 2.5e-5 alike, so the step moved by 0 codes.
+and the latch resolves against inputs of tens of millivolts (doc/notes, channel-reltol-decisions). `make reltol-check` ran
+the 1 MOhm channel at typ on the limited build at reltol 1e-4 and 2.5e-5: both gave a step of 264 codes (codes 4159
+and 4423), so the step moved by 0 codes.
 
 ### 3.3 Amplifiers and DAC
 

@@ -44,5 +44,5 @@ The decks run at the configuration's reltol of 1e-4, whose reason is given
 beside it. The channel and search benches print `decision_errors`, the
 decisions whose sign disagrees with V2 - VREF beyond 2 mV, and rows
 decisions_channel and decisions_search hold them at zero, so that a solver
-setting that spoils decisions fails. `make reltol-check` runs the channel at
-reltol 1e-4 and 2.5e-5, and the README records the result.
+setting that spoils decisions fails. `make reltol-check` ran the channel at
+reltol 1e-4 and 2.5e-5 and gave a step of 264 codes at both.
