@@ -10,9 +10,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 CODE_BITS = [f"code{bit}" for bit in range(13)]
-# Inputs nearer VREF than this are left to the comparator's own bench.
-DECISION_MARGIN = 2e-3
-
 VECTORS = ["clk", "valid", "v1", "v2", "vg", "vrefp", "comp", "fbup", "fben",
            "ivdd", "ivref", "ivdump", "viref", "isens"] + CODE_BITS
 
@@ -90,7 +87,7 @@ def analyse(columns, vdd, vref, iref, rsensor, fall, range_sel):
     # Decisions against the sign of V2
     decided = [edge for edge in rises if start < edge < end_b]
     wrong, judged = waves.wrong_decisions(time, decided, period, columns["comp"], columns["v2"], columns["vrefp"],
-                                          half, DECISION_MARGIN)
+                                          half)
 
     return {
         "code_a": code_a, "code_b": code_b, "step_codes": step, "ideal_step_codes": round(ideal, 3),

@@ -14,9 +14,6 @@ DAC_BITS = [f"dac{bit}" for bit in range(8)]
 VECTORS = ["clk", "valid", "over", "v1", "v2", "vg", "vrefp", "comp"] + CODE_BITS + DAC_BITS
 CONVERSION_PERIODS = 256
 
-# Inputs nearer VREF than this are left to the comparator's own bench.
-DECISION_MARGIN = 2e-3
-
 
 def analyse(columns, vdd):
     time = columns["time"]
@@ -52,7 +49,7 @@ def analyse(columns, vdd):
 
     # Decisions against the sign of V2, search and conversion
     wrong, judged = waves.wrong_decisions(time, rises, period, columns["comp"], columns["v2"], columns["vrefp"],
-                                          half, DECISION_MARGIN)
+                                          half)
     figures["decision_errors"] = wrong
     figures["decisions_judged"] = judged
     return figures

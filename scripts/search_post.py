@@ -13,9 +13,6 @@ CODE_BITS = [f"code{bit}" for bit in range(13)]
 DAC_BITS = [f"dac{bit}" for bit in range(8)]
 VECTORS = ["clk", "valid", "half", "v2", "vg", "vrefp", "comp", "isens", "idac"] + CODE_BITS + DAC_BITS
 
-# Inputs nearer VREF than this are left to the comparator's own bench.
-DECISION_MARGIN = 2e-3
-
 
 def lsb(iref, range_sel):
     """DAC LSB: full scale / 256, full scale 500 nA per 100 nA of IREF on range 1, scaled by ten a range."""
@@ -66,7 +63,7 @@ def analyse(columns, vdd, vref, iref, range_sel):
 
     # Decisions against the sign of V2, search and conversion
     wrong, judged = waves.wrong_decisions(time, rises, period, columns["comp"], columns["v2"], columns["vrefp"],
-                                          half, DECISION_MARGIN)
+                                          half)
     figures["decision_errors"] = wrong
     figures["decisions_judged"] = judged
     if strobes:

@@ -153,10 +153,13 @@ def word(columns, bits, time, at, threshold):
 # Comparator decisions
 # ---------------------------------------------------------------------------
 # The comparator's output is high when VREF lies above V2. A decision is read
-# a quarter period after its rising edge and judged against V2 at the edge,
-# where inputs closer than margin to VREF are not judged.
+# a quarter period after its rising edge and judged against V2 at the edge.
+# Inputs nearer VREF than the margin are left to the comparator's own bench.
 
-def wrong_decisions(time, edges, period, comp, v2, vref, half, margin):
+DECISION_MARGIN = 2e-3
+
+
+def wrong_decisions(time, edges, period, comp, v2, vref, half, margin=DECISION_MARGIN):
     """Decisions whose sign disagrees with V2 - VREF, and the number judged."""
     wrong = judged = 0
     for edge in edges:
