@@ -26,8 +26,8 @@ rdac  vg    0     1g
 cvg   vg    0     5p
 cdac  vg    0     0.5p
 
-xbank vg    v1    lo    rng1 rng0 vdd 0 cap_bank
-xota  vref  inn   v1    ib1  ib2  vdd 0 int1_ota
+xbank vg    v1    vref  lo    rng1 rng0 vdd 0 cap_bank
+xota  vref  inn   v1    lo    ib1  ib2  vdd 0 int1_ota
 lbrk  vg    inn   1e18
 ldc   v1    vg    1e18
 cinj  inj   inn   1

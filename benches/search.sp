@@ -70,12 +70,13 @@ xdut vdd 0 vrefp vdumpp irefp snsp snsn clkp rstp srchp rng1p rng0p
 
 .control
 set num_threads=1
-save v(clkp) v(valid) v(xdut.half_a) v(xdut.v2) v(snsp) v(vrefp) i(vsens) v(xdut.comp)
+save v(clkp) v(valid) v(xdut.half_a) v(xdut.v1) v(xdut.v2) v(snsp) v(vrefp) i(vsens) v(xdut.comp)
 + @n.xdut.xsteer.xo0.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo1.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo2.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo3.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo4.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo5.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo6.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo7.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo8.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo9.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo10.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo11.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo12.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo13.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo14.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo15.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo16.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo17.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo18.nsg13_lv_pmos[ids] @n.xdut.xsteer.xo19.nsg13_lv_pmos[ids]
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) v(dac7)
 tran 1u $&tstop
 let clk = v(clkp)
 let half = v(xdut.half_a)
+let v1 = v(xdut.v1)
 let v2 = v(xdut.v2)
 let vg = v(snsp)
 let vrefp = v(vrefp)
@@ -86,6 +87,6 @@ let idac = @n.xdut.xsteer.xo0.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo1.nsg13_lv_p
 let idac = idac + @n.xdut.xsteer.xo10.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo11.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo12.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo13.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo14.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo15.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo16.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo17.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo18.nsg13_lv_pmos[ids] + @n.xdut.xsteer.xo19.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata search.dat clk valid half v2 vg vrefp comp isens idac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+wrdata search.dat clk valid half v1 v2 vg vrefp comp isens idac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
 .endc
 .end

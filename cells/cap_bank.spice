@@ -2,7 +2,7 @@
 * cap_bank.spice    first integrator capacitor bank and reset
 * ---------------------------------------------------------------------------
 
-.subckt cap_bank vg v1 rst rng1 rng0 vdd vss
+.subckt cap_bank vg v1 dump rst rng1 rng0 vdd vss
 
 * control inverters
 xm1  rstb rst  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ control inverter
@@ -35,6 +35,9 @@ xm15 tb   selb vg   vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u 
 xm16 tb   selb v1   vss sg13_lv_nmos w=0.5u l=0.5u  as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ tie, long for low leakage
 
 * reset
+* VG is held at the dump while C1 is shorted. A trial that rails V1 leaves VG
+* hundreds of mV away, and int1 alone took 20 to 30 us to bring it back.
 xm17 vg   rstb v1   vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ 0.4 us on 60 pF at slow_cold
+xm18 vg   rstb dump vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ 5 uA of trial current, 30 mV at slow_cold
 
 .ends cap_bank

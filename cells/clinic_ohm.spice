@@ -28,8 +28,8 @@ xsteer  d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 * Loop
 * ---------------------------------------------------------------------------
 xfb     SNS_P VDUMP fb_up_a fb_en_a ib_fb VDD VSS fb_dac
-xint1   VREF SNS_P v1 ib_int1a ib_int1b VDD VSS int1_ota
-xc1     SNS_P v1 int_rst_a RANGE1 RANGE0 VDD VSS cap_bank
+xint1   VREF SNS_P v1 int_rst_a ib_int1a ib_int1b VDD VSS int1_ota
+xc1     SNS_P v1 VDUMP int_rst_a RANGE1 RANGE0 VDD VSS cap_bank
 xnet    v1 vg2 v2 int_rst_a VDD VSS int2_net
 xint2   VREF vg2 v2 ib_int2 VDD VSS int2_ota
 xcmp    VREF v2 CLK comp VDD VSS comparator

@@ -2,7 +2,7 @@
 * int1_ota.spice    first integrator amplifier, two-stage Miller
 * ---------------------------------------------------------------------------
 
-.subckt int1_ota inp inn out ib1 ib2 vdd vss
+.subckt int1_ota inp inn out rst ib1 ib2 vdd vss
 
 * bias
 * Currents are those of the 500 nA range. All of them are ten times larger on range 2.
@@ -28,6 +28,15 @@ xm14 x    na   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u  pd=
 * class-A output stage
 xm15 out  x    vss  vss sg13_lv_nmos w=5u   l=4u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ x rests at the level of na, offset < 0.2 mV
 xm16 out  vbp  vdd  vdd sg13_lv_pmos w=7u   l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 700 nA, carries Ifb and the R2 current
+
+* reset of the gain node
+* x is tied to the mirror diode during reset, so that the output stage starts
+* from its resting current. From a rail it needed 18 us to slew back on Cc.
+xm17 rstb rst  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ control inverter
+xm18 rstb rst  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ control inverter
+xm19 rsti rstb vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ control inverter
+xm20 rsti rstb vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ control inverter
+xm21 x    rsti na   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, 0.3 mV of charge on Cc
 
 * Miller compensation
 xrz  out  cz   vss rppd w=0.5u l=192u                                                  $ 100 kOhm, LHP zero near p2 of range 2
