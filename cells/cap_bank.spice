@@ -36,7 +36,12 @@ xm16 tb   selb v1   vss sg13_lv_nmos w=0.5u l=0.5u  as=0.17p ad=0.17p ps=1.68u  
 
 * reset
 * VG is held at the dump while C1 is shorted. A trial that rails V1 leaves VG
-* hundreds of mV away, and int1 alone took 20 to 30 us to bring it back.
+* hundreds of mV away, and int1 alone took 20 to 30 us to bring it back. At
+* the release the two switches put about 10 fC into C1, five periods of one
+* LSB on range 0, so a dummy driven one gate later takes it back.
+xm19 rstd rstb vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ dummy drive, delayed
+xm20 rstd rstb vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ dummy drive, delayed
+xm21 vg   rstd vg   vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ dummy, half the channel of xm17 and xm18
 xm17 vg   rstb v1   vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ 0.4 us on 60 pF at slow_cold
 xm18 vg   rstb dump vdd sg13_lv_pmos w=10u  l=0.13u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ 5 uA of trial current, 30 mV at slow_cold
 
