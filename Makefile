@@ -6,13 +6,14 @@ CONFIG  := signoff/clinic_ohm.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
-.PHONY: all test unit channel power search-sweep step-100k clean psp-limited psp-check
+.PHONY: all test unit channel power search-sweep step-100k clean psp-limited psp-check extracted crossings
 
 all: seq
 
 include mk/seq.mk
 include mk/psp.mk
 include mk/limited.mk
+include mk/layout.mk
 
 # ---------------------------------------------------------------------------
 # Tests
@@ -22,7 +23,7 @@ include mk/limited.mk
 # or a limited run that stopped or missed a row not listed as open, fails the
 # target.
 
-test: seq
+test: seq extracted
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s seq-test
 	$(MAKE) -s psp-check
@@ -33,6 +34,10 @@ test: seq
 	wait $$limited || status=1; \
 	cat build/limited.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The channel's benches simulate the extracted DAC array.
+extracted: gds
+	$(SIGNOFF) extract $(CONFIG) dac_array
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +60,14 @@ search-sweep: psp-limited seq
 # 1 % step at 100 kOhm on the 5 uA range
 step-100k: seq
 	$(SIGNOFF) sim $(CONFIG) channel --corner typ --at rsensor=1e5 --at range_sel=2
+
+# Each block's shortest bench at the crossed corners, once and outside the
+# test run
+CROSSING_BENCHES := bias track int1 int2 dac comparator
+
+crossings: seq extracted
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) \
+	    --corner ss_cold_passive_fast,ff_hot_low_supply --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

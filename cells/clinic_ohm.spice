@@ -42,8 +42,6 @@ cw_sn   SNS_N   VSS  100f
 cw_v1   v1      VSS  100f
 cw_vg2  vg2     VSS   50f
 cw_v2   v2      VSS   50f
-cw_vbp  vbp     VSS  300f   $ gate line across the array
-cw_vbc  vbc     VSS  300f
 cw_tap  tap     VSS   50f
 cw_cmp  comp    VSS   20f
 

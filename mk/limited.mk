@@ -23,7 +23,7 @@ COMPARATOR    := limited-comparator_typ limited-comparator_slow_cold limited-com
 # its log and printed afterwards in a fixed order; the target fails when any
 # run stopped, or missed a row that signoff/pending does not list as open.
 
-limited: psp-limited seq
+limited: psp-limited seq extracted
 	@mkdir -p $(LIMITED_LOGS)
 	@status=0; $(MAKE) -s -k -j $(words $(LIMITED_RUNS)) $(addprefix limited-,$(LIMITED_RUNS)) || status=$$?; \
 	for run in $(LIMITED_RUNS); do cat $(LIMITED_LOGS)/$$run.log; echo; done; \

@@ -49,6 +49,7 @@ def load_config(root):
         "options": config.get("spice", {}).get("options", ""),
         "cells": config.get("library", {}).get("cells", []),
         "schematic": config.get("library", {}).get("schematic", "cells/{cell}.spice"),
+        "drawn": [cell["name"] for cell in config.get("cell", []) if cell.get("layout")],
     }
 
 
@@ -98,7 +99,12 @@ def assemble(root, config, bench, corner, point, options):
     params.update(point)
     parameters = [f".param vdd={corner['vdd']}"] + [f".param {name}={value}" for name, value in params.items()]
 
-    cells = [f".include {os.path.join(root, config['schematic'].format(cell=cell))}" for cell in config["cells"]]
+    cells = []
+    for cell in config["cells"]:
+        if cell in config.get("drawn", []):
+            cells += extracted(root, cell)
+        else:
+            cells.append(f".include {os.path.join(root, config['schematic'].format(cell=cell))}")
     header = corner_header(corner, models) + [
         f".option seed=1 {config['options']}".rstrip(),
         f".temp {corner['temp']}",
@@ -107,6 +113,23 @@ def assemble(root, config, bench, corner, point, options):
     end = next((index for index, line in enumerate(body) if re.match(r"^\s*\.end\s*$", line, re.IGNORECASE)), len(body))
     extra = [f".option {options}"] if options else []
     return "\n".join([deck[0]] + header + body[:end] + parameters + extra + [".end", ""])
+
+
+def extracted(root, cell):
+    """The cell's extracted netlist, as the sign-off runs simulate a drawn cell.
+
+    Magic leaves the substrate of the wiring capacitors as a node of its own,
+    which is tied to ground here.
+    """
+    path = os.path.join(root, "build", "extracted", f"{cell}.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError:
+        raise CheckError(f"{path} is missing; run signoff extract for the drawn cell {cell}") from None
+    if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+        raise CheckError(f"{path} holds no subcircuit {cell}")
+    return re.sub(r"\buntied_substrate\b", "0", text).splitlines()
 
 
 def inline(root, lines, folder, leaves):

@@ -155,6 +155,36 @@ def test_deck_assembly(project):
     assert deck[-1] == ".end" and deck.count(".end") == 1
 
 
+DRAWN = """
+[[cell]]
+name   = "leaf"
+layout = "build/gds/{cell}.gds"
+"""
+
+
+def test_drawn_cell_takes_its_extraction(project):
+    (project / "signoff" / "clinic_ohm.toml").write_text(CONFIG + DRAWN)
+    (project / "build" / "extracted").mkdir(parents=True)
+    (project / "build" / "extracted" / "leaf.spice").write_text(
+        "* leaf, extracted\n.subckt leaf a\nX0 a a a a sg13_lv_pmos w=1u l=1u\nCw1 a untied_substrate 1f\n.ends\n")
+    config = limited_check.load_config(str(project))
+    deck = limited_check.assemble(str(project), config, config["benches"]["channel"],
+                                  config["corners"]["typ"], {}, None).splitlines()
+    assert f".include {project}/cells/leaf.spice" not in deck
+    assert "Cw1 a 0 1f" in deck and "X0 a a a a sg13_lv_pmos w=1u l=1u" in deck
+
+
+@pytest.mark.parametrize("text", [None, "* empty extraction\n.end\n"])
+def test_drawn_cell_without_extraction_fails(project, text):
+    (project / "signoff" / "clinic_ohm.toml").write_text(CONFIG + DRAWN)
+    if text is not None:
+        (project / "build" / "extracted").mkdir(parents=True)
+        (project / "build" / "extracted" / "leaf.spice").write_text(text)
+    config = limited_check.load_config(str(project))
+    with pytest.raises(limited_check.CheckError, match="extract|no subcircuit"):
+        limited_check.assemble(str(project), config, config["benches"]["channel"], config["corners"]["typ"], {}, None)
+
+
 def test_missing_deck_and_model_fail(project):
     config = limited_check.load_config(str(project))
     bench = {"name": "channel", "deck": "benches/none.sp"}
