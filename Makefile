@@ -18,15 +18,16 @@ include mk/layout.mk
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-# The sign-off verdict is printed whole, then the runs on the limited PSP
-# build, which go on beside it, then the open items. A FAIL or ERROR verdict,
-# or a limited run that stopped or missed a row not listed as open, fails the
-# target.
+# The drawn array's own sign-off comes first. The channel's verdict is
+# printed whole, then the runs on the limited PSP build, which go on beside
+# it, then the open items. A FAIL or ERROR verdict, or a limited run that
+# stopped or missed a row not listed as open, fails the target.
 
 test: seq extracted
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s seq-test
 	$(MAKE) -s psp-check
+	$(SIGNOFF) run signoff/dac_array.toml
 	@mkdir -p build
 	status=0; \
 	$(MAKE) -s limited > build/limited.log 2>&1 & limited=$$!; \
