@@ -204,3 +204,38 @@ def test_loop_extraction_rejects_a_missing_transfer(tmp_path):
     assert code == 1
     assert "Error: dda_loop.inc needs the AC vector dda_hr" in output
     assert not figures(output, "pm_deg")
+
+
+# ---------------------------------------------------------------------------
+# bias_offset.sp
+# ---------------------------------------------------------------------------
+# The amplifier is replaced by a follower with a known offset, and the divider
+# by three resistors, so the deck's own figure is checked.
+
+def offset_deck(offset, amplifier=None):
+    deck = (ROOT / "benches" / "bias_offset.sp").read_text()
+    follower = amplifier or f"bota  out  0    v = v(vg) - (v(vref) - v(tap)) - {offset}"
+    deck = re.sub(r"^xota .*$", follower, deck, flags=re.M)
+    divider = """.param vdd = 1.2 vref = 0.6
+.subckt vdiv vref tap vss
+r1 vref mid 400k
+r2 mid  tap 400k
+r3 tap  vss 400k
+.ends vdiv
+"""
+    return deck.replace(".control", divider + ".control", 1)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
+def test_offset_known_follower(tmp_path, offset):
+    code, output = run_deck(tmp_path, offset_deck(offset))
+    assert code == 0, output
+    assert figures(output, "offset_mv") == pytest.approx([1e3 * offset], abs=1e-3)
+
+
+def test_offset_rejects_a_missing_operating_point(tmp_path):
+    deck = re.sub(r"^op$", "", offset_deck(1e-3), flags=re.M)
+    code, output = run_deck(tmp_path, deck)
+    assert code == 1
+    assert "Error: bias_offset.sp has no operating point" in output
+    assert not figures(output, "offset_mv")
