@@ -10,7 +10,7 @@ An OTA's input error for a ramp of slope Ifb/C1 is the slope over 2 pi GBW, so a
 
 ## 3 Fix
 
-bias_ota is now a differential difference amplifier with the ports vg, vref, tap, out, ib, vdd and vss. It holds v(vg) - v(out) at v(vref) - v(tap), so SNS_N follows VG. Pair A (vg, vref) runs at 0.6 V in deep weak inversion with its well tied to its source, which leaves 0.19 V across its tail at slow_cold and needs no level shifters. NMOS source followers were rejected because their substrate-bound body effect gives a gain of about 0.75, which would leave a quarter of the VG step on the sensor. Pair B (out, tap) has its well on vdd to keep its tail node above the mirror at fast_hot, and its tail is 4.5% smaller to equalise the two ports' gm. The results below were simulated on the schematic (benches bias and track).
+bias_ota is now a differential difference amplifier with the ports vg, vref, tap, out, ib, vdd and vss. It holds v(vg) - v(out) at v(vref) - v(tap), so SNS_N follows VG. Pair A (vg, vref) runs at 0.6 V in deep weak inversion with its well tied to its source, which leaves 0.19 V across its tail at slow_cold and needs no level shifters. NMOS source followers were rejected because their substrate-bound body effect gives a gain of about 0.75, which would leave a quarter of the VG step on the sensor. Pair B (out, tap) has its well on vdd to keep its tail node above the mirror at fast_hot, and its tail is 4.5% smaller to equalise the two ports' gm. The results below were simulated on the schematic (benches bias and track) with the cell of the first release. The figures of the present cell, after its mirror was resized for matching (bias-ota-mismatch), are in section 4.
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -23,8 +23,17 @@ By estimate, and not yet checked in a channel run, a lag in the tracking does no
 
 ## 4 Open points
 
-The 1% settling of about 5 us misses the 0.5 us target. The output pole at 10 MOhm, where the sink carries 0.59 uA into 5 pF, is near 450 kHz, so the loop crossover stays near 200 kHz at 60 degrees or more. Settling in 0.5 us would take about 3.5 uA in the output stage.
+The present cell gives the figures below (benches bias and track, schematic).
 
-The systematic error of the regulated difference at typ is -0.40 mV at 100 kOhm, -0.06 mV at 1 MOhm and +0.01 mV at 10 MOhm. The 100 kOhm case misses 0.2 mV because the sink's gate moves by 150 mV across the sensor range against a first-stage gain of about 50 dB. At fast_hot the same case reads -1.17 mV.
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Phase margin, worst sensor (deg) | 73.6 | 78.0 | 64.2 |
+| Tracking gain, out over vg | 0.9994 | 1.0013 | 0.9867 |
+| Settling to 1% of a 4 mV step (us), worst sensor | 4.13 | 5.03 | 4.66 |
+| Systematic error of the regulated difference, worst sensor (mV) | -0.251 | -0.260 | +0.98 |
 
-The random offset from 10 mismatch samples at typ has a sigma of 3.9 mV, mostly from the weakly inverted lower halves of the mirror, which carry twice the current of one input device. That is 1% of the sensor voltage and a gain error of the same size on the step.
+The settling misses the 0.5 us target. The output pole at 10 MOhm, where the sink carries 0.59 uA into 5 pF, is near 450 kHz, so the loop crossover stays near 200 kHz at 60 degrees or more. Settling in 0.5 us would take about 3.5 uA in the output stage.
+
+The systematic error at typ misses 0.2 mV at 100 kOhm because the sink's gate moves by about 125 mV across the sensor range against a first-stage gain of about 50 dB. At fast_hot the worst case is the 10 MOhm sensor, where the mirror's output upper half keeps only 37 mV across it and leaves saturation.
+
+The random offset, 3.9 mV sigma in the first release, is 0.675 mV over 20 samples at typ (bias-ota-mismatch).
