@@ -36,9 +36,11 @@ test: seq extracted
 	cat build/limited.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# The channel's benches simulate the extracted DAC array.
+# The channel's benches simulate the extracted DAC array, its fingers merged.
 extracted: gds
 	$(SIGNOFF) extract $(CONFIG) dac_array
+	$(PYTHON) scripts/merge_extracted.py build/extracted/dac_array.spice dac_array \
+	    --out build/extracted/dac_array_merged.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests

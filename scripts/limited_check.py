@@ -49,7 +49,8 @@ def load_config(root):
         "options": config.get("spice", {}).get("options", ""),
         "cells": config.get("library", {}).get("cells", []),
         "schematic": config.get("library", {}).get("schematic", "cells/{cell}.spice"),
-        "drawn": [cell["name"] for cell in config.get("cell", []) if cell.get("layout")],
+        "drawn": {cell["name"]: cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+                  for cell in config.get("cell", []) if cell.get("layout")},
     }
 
 
@@ -101,8 +102,8 @@ def assemble(root, config, bench, corner, point, options):
 
     cells = []
     for cell in config["cells"]:
-        if cell in config.get("drawn", []):
-            cells += extracted(root, cell)
+        if cell in config.get("drawn", {}):
+            cells += extracted(root, cell, config["drawn"][cell])
         else:
             cells.append(f".include {os.path.join(root, config['schematic'].format(cell=cell))}")
     header = corner_header(corner, models) + [
@@ -115,13 +116,13 @@ def assemble(root, config, bench, corner, point, options):
     return "\n".join([deck[0]] + header + body[:end] + parameters + extra + [".end", ""])
 
 
-def extracted(root, cell):
+def extracted(root, cell, netlist):
     """The cell's extracted netlist, as the sign-off runs simulate a drawn cell.
 
     Magic leaves the substrate of the wiring capacitors as a node of its own,
     which is tied to ground here.
     """
-    path = os.path.join(root, "build", "extracted", f"{cell}.spice")
+    path = os.path.join(root, netlist)
     try:
         with open(path) as handle:
             text = handle.read()

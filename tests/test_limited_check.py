@@ -174,6 +174,18 @@ def test_drawn_cell_takes_its_extraction(project):
     assert "Cw1 a 0 1f" in deck and "X0 a a a a sg13_lv_pmos w=1u l=1u" in deck
 
 
+def test_drawn_cell_takes_the_configured_netlist(project):
+    (project / "signoff" / "clinic_ohm.toml").write_text(
+        CONFIG + DRAWN + 'extracted = "build/extracted/leaf_merged.spice"\n')
+    (project / "build" / "extracted").mkdir(parents=True)
+    (project / "build" / "extracted" / "leaf.spice").write_text(".subckt leaf a\nCw1 a 0 1f\n.ends\n")
+    (project / "build" / "extracted" / "leaf_merged.spice").write_text(".subckt leaf a\nCM0 a 0 2f\n.ends\n")
+    config = limited_check.load_config(str(project))
+    deck = limited_check.assemble(str(project), config, config["benches"]["channel"],
+                                  config["corners"]["typ"], {}, None).splitlines()
+    assert "CM0 a 0 2f" in deck and "Cw1 a 0 1f" not in deck
+
+
 @pytest.mark.parametrize("text", [None, "* empty extraction\n.end\n"])
 def test_drawn_cell_without_extraction_fails(project, text):
     (project / "signoff" / "clinic_ohm.toml").write_text(CONFIG + DRAWN)
