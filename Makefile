@@ -37,8 +37,10 @@ test: seq extracted
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # The channel's benches simulate the extracted DAC array, its fingers merged.
+# Magic's netlist comes from the array's own configuration, because the
+# channel's names the merged file, which does not exist yet.
 extracted: gds
-	$(SIGNOFF) extract $(CONFIG) dac_array
+	$(SIGNOFF) extract signoff/dac_array.toml dac_array
 	$(PYTHON) scripts/merge_extracted.py build/extracted/dac_array.spice dac_array \
 	    --out build/extracted/dac_array_merged.spice
 
