@@ -73,7 +73,7 @@ ctv2     tv2     0        50f
 * ---------------------------------------------------------------------------
 * The input steps by 0.5 mV a decision over +/-12 mV, up and then down. The
 * clock starts after the trial path's runs, which it would slow down.
-.param cperiod = 2u
+.param cperiod = 1u
 .param cstart  = 60u
 .param csteps  = 48
 vcclk    cclk_s  0        pulse(0 {vdd} {cstart + cperiod/2} 2n 2n {cperiod/2 - 2n} {cperiod})
@@ -130,7 +130,7 @@ echo "v2_one_v = $&v2_one"
 * ---------------------------------------------------------------------------
 * Comparator ramp
 * ---------------------------------------------------------------------------
-tran 10n 256u
+tran 50n 160u
 set wr_singlescale
 set wr_vecnames
 let clk = v(cclk)
