@@ -10,4 +10,4 @@ R2 and Rz are long rppd strips (4 MOhm and 1.5 MOhm at the minimum width of 0.5 
 
 ## 3 Fix
 
-A 2 pF cap_cmim at the output set the crossing near 155 kHz, well below the pole of the network, with 65 to 72 deg of margin over the corners and crossings that were run. The comparator's gate capacitors were later raised to 1.2 pF, so the comparator now loads V2 with about 1.3 pF, and the cap_cmim is 1 pF. That keeps the crossing at 151 to 154 kHz with 64 to 71 deg of margin (int2 testbench at typ, slow_cold and fast_hot). The closed loop therefore settles V2 with a time constant of about 1 us, which a model of the modulator should include.
+A 2 pF cap_cmim at the output sets the crossing near 155 kHz, well below the pole of the network. The margin is 65 to 72 deg over the corners and crossings that were run. The closed loop therefore settles V2 with a time constant of about 1 us, which a model of the modulator should include.

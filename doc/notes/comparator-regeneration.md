@@ -16,11 +16,10 @@ The devices and the reason for each size are given in the following table.
 | xm1, xm2 | 1/0.13, 0.5/0.13 | first clock inverter |
 | xm3, xm4 | 2/0.13, 1/0.13 | clki, drives the tail and the resets |
 | xr1, xr2 | rppd 0.5/38.5 | 20 kOhm in front of each gate |
-| xc1, xc2 | cap_cmim 28 x 28 | 1.2 pF on each gate |
+| xc1, xc2 | cap_cmim 14 x 14 | 0.29 pF on each gate |
 | xm5 | 2/0.13 | tail, strong so that the latch regenerates fast |
-| xm6, xm7 | 24/1.5, 4 fingers | input pair |
-| xm8, xm9 | 6/0.78 | NMOS cross-coupled pair |
-| xm10, xm11 | 4/0.52 PMOS | PMOS cross-coupled pair |
+| xm6, xm7 | 4/0.26 | input pair |
+| xm8 to xm11 | 1/0.13 | cross-coupled pairs |
 | xm12 to xm15 | 0.5/0.13 PMOS | reset of op, on, xp and xn |
 | xm28 | 0.3/0.13 PMOS | holds the tail at vdd in reset |
 | xm16 to xm19 | 0.3/0.13 PMOS, 1/0.13 NMOS | set drivers, switching near 0.45 V |
@@ -75,11 +74,10 @@ It slowed the decision, which is why the new design has a strong one.
 
 ## 4 Fix
 
-A cap_cmim of 0.29 pF was placed on each gate behind the 20 kOhm. The kick
-charge then moves both gates by the same small amount. Their recovery time
-constant (about 6 ns) is longer than the decision, so the impedance of the
-source behind the resistor no longer matters. Since the input pair was
-enlarged for matching, the capacitors are 1.2 pF (about 24 ns). A scratch run of the new latch with
+A cap_cmim of 0.29 pF sits on each gate behind the 20 kOhm. The kick charge
+then moves both gates by the same small amount. Their recovery time constant
+(about 6 ns) is longer than the decision, so the impedance of the source
+behind the resistor no longer matters. A scratch run of the new latch with
 no gate capacitors put the threshold at +10.5 mV at typ, and with 0.15 pF at
 +0.025 mV. Going from 0.15 to 0.29 pF cut the kickback at typ from 10.3 to
 6.0 mV, before the tail hold was added. The tail
@@ -102,21 +100,18 @@ is taken inside each clock phase.
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong_decisions (of 16) | 0 | 0 | 0 |
-| regen_ns | 2.24 | 2.93 | 2.04 |
-| offset_mv, V(inn) - V(inp) | 0.0 | 0.0 | 0.0 |
-| hysteresis_mv | -0.025 | -0.025 | -0.025 |
-| kickback_mv | 38.5 | 27.8 | 53.7 |
-| power_uw | 0.069 | 0.051 | 0.160 |
-| idle current, clock high (nA) | 6.3 | 0.61 | 103 |
-| idle current, clock low (nA) | 0.54 | 0.066 | 17.2 |
+| regen_ns | 1.37 | 1.93 | 1.09 |
+| offset_mv, V(inn) - V(inp) | -0.025 | 0.0 | 0.0 |
+| hysteresis_mv | 0.025 | -0.025 | -0.025 |
+| kickback_mv | 7.4 | 5.7 | 9.6 |
+| power_uw | 0.011 | 0.0085 | 0.039 |
+| idle current, clock high (nA) | 0.70 | 0.074 | 22.8 |
+| idle current, clock low (nA) | 0.54 | 0.065 | 17.2 |
 
 The offset and hysteresis are below the ramp's step of 0.05 mV at every
 corner. The idle current is leakage alone, largest at fast_hot (70 C). The
 comparator_run testbench (2000 decisions of a 3 mV sine) made no sign error
-at any corner, over the 1915 decisions whose input was at least 0.2 mV, with
-the earlier input pair of 4/0.26 and cross-coupled pairs of 1/0.13. It has
-not been run on the present sizes.
+at any corner, over the 1915 decisions whose input was at least 0.2 mV.
 
-The input pair and the cross-coupled pairs were enlarged for the random
-offset, which moves the decisions of the baseline search. The sizes and the
-offset are given in the note on offsets of the search trial path.
+The random offset was not simulated. From the kit's NMOS AVT of 3.9 mV um
+and 1.04 um2 per input device, its standard deviation is about 3.8 mV.

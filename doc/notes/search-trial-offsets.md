@@ -159,3 +159,15 @@ they are, a trial of 9.5 periods instead of 4.5 would shrink the shift in
 LSB by about a factor of 1.9 for int1, 2.4 for int2 and 3.1 for the
 comparator, at the cost of 5 more periods for each of the 8 steps. This was
 not simulated.
+
+## 4 Withdrawn
+
+Run 2's cells were taken back out of the channel. With them and the extracted
+array, the search bench on the kit's build left -1.617 LSB at 100 kOhm and
++1.861 LSB at 10 MOhm at slow_cold, outside the specification's residual
+limit, and the 1 MOhm channel at typ on the limited build took 1770 s against
+1076 s. The cells before this work give -0.619 LSB and +0.856 LSB there
+(search bench, slow_cold, limited build, extracted array). The sizes above are
+kept here for the next attempt, which is likely to need the longer trial, so
+mm_residual stays open after three attempts (comparator pair 8u/0.52u, then
+runs 1 and 2).
