@@ -5,7 +5,8 @@
 * A DC sweep of the code source steps the 500 nA range through all 256
 * codes, and the output and dump currents go to dac_codes.txt. Operating
 * points then add code 255 with the half cell on the 5 uA range and the
-* feedback DAC's up and down currents on each range to dac_points.txt.
+* feedback DAC's up and down currents on each range, with its output at VREF
+* and 100 mV either side, to dac_points.txt.
 * scripts/dnl.py turns both files into the figures.
 
 * ---------------------------------------------------------------------------
@@ -23,10 +24,12 @@ riref    irefp    0        100G
 * Output ammeters, both sides held at VREF
 * ---------------------------------------------------------------------------
 * The dump is held by its source directly. Through 100 Ohm, every point of
-* the sweep fell back to gmin stepping.
+* the sweep fell back to gmin stepping. vfbset moves the feedback output
+* 100 mV either side of VREF for the compliance points.
 vmout    vg       vrefp    0
 vmdump   dumpn    vdumpp   0
-vmfb     fbout    vrefp    0
+vmfb     fbout    fbset    0
+vfbset   fbset    vrefp    0
 
 * ---------------------------------------------------------------------------
 * Static controls, 1 kOhm each
@@ -107,8 +110,25 @@ xl1a   ib_int1a ib_int1a 0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.6
 xl1b   ib_int1b ib_int1b 0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl2    ib_int2  ib_int2  0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ---------------------------------------------------------------------------
+* Initial guess
+* ---------------------------------------------------------------------------
+* Typical values on the 500 nA range, as offsets from VDD where the node
+* follows it. A point that falls back to a fresh operating point starts from
+* these. Without them, 2 of the 20 mismatch samples at typ fell back to a
+* transient operating point.
+.nodeset v(vbp)={vdd-0.33}       v(ib_dac)={vdd-0.33}    v(xdbias.nr)={vdd-0.22}
+.nodeset v(vbc)={vdd-0.5}        v(xdbias.nd)={vdd-0.28} v(xdbias.nc)=0.15
+.nodeset v(ib_fb)={vdd-0.37}     v(xfb.vcp)={vdd-0.43}   v(xfb.vcn)=0.32     v(xfb.a)=0.36
+.nodeset v(xbias.vcp)={vdd-0.52} v(xbias.pb)={vdd-0.44}  v(xbias.n2b)=0.42   v(xbias.n1b)=0.2
+.nodeset v(irefp)=0.5            v(xbias.n1)=0.235
+
 .control
 set num_threads=1
+* More Newton iterations before a point falls back to a fresh operating
+* point. With the drawn array, the nominal run at typ fell back to a
+* transient operating point at the default limits.
+option itl1=500 itl2=300
 save v(vdd) i(vmout) i(vmdump) i(vmfb) i(vmiref)
 set wr_singlescale
 set wr_vecnames
@@ -125,6 +145,12 @@ let fb_up_r2 = 0
 let fb_down_r0 = 0
 let fb_down_r1 = 0
 let fb_down_r2 = 0
+foreach r 0 1 2
+  let fb_up_lo_r$r = 0
+  let fb_up_hi_r$r = 0
+  let fb_down_lo_r$r = 0
+  let fb_down_hi_r$r = 0
+end
 
 op
 let supply = v(vdd)
@@ -151,7 +177,7 @@ alter vh dc = 0
 alter vcode dc = 0
 
 * ---------------------------------------------------------------------------
-* Feedback DAC, up and down on each range
+* Feedback DAC, up and down on each range, out at VREF and 100 mV off
 * ---------------------------------------------------------------------------
 alter ven dc = $high
 foreach r 0 1 2
@@ -170,13 +196,28 @@ foreach r 0 1 2
   alter vup dc = $high
   op
   let fb_up_r$r = i(vmfb)
+  alter vfbset dc = -0.1
+  op
+  let fb_up_lo_r$r = i(vmfb)
+  alter vfbset dc = 0.1
+  op
+  let fb_up_hi_r$r = i(vmfb)
   alter vup dc = 0
+  op
+  let fb_down_hi_r$r = -i(vmfb)
+  alter vfbset dc = -0.1
+  op
+  let fb_down_lo_r$r = -i(vmfb)
+  alter vfbset dc = 0
   op
   let fb_down_r$r = -i(vmfb)
 end
 
 print iref_meas fs_5u > dac_points.txt
 print fb_up_r0 fb_down_r0 fb_up_r1 fb_down_r1 fb_up_r2 fb_down_r2 >> dac_points.txt
+print fb_up_lo_r0 fb_up_hi_r0 fb_down_lo_r0 fb_down_hi_r0 >> dac_points.txt
+print fb_up_lo_r1 fb_up_hi_r1 fb_down_lo_r1 fb_down_hi_r1 >> dac_points.txt
+print fb_up_lo_r2 fb_up_hi_r2 fb_down_lo_r2 fb_down_hi_r2 >> dac_points.txt
 .endc
 
 .end

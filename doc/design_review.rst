@@ -14,7 +14,8 @@ specification and the plan, which worked concrete cases by arithmetic and small
 behavioural models and ran no circuit simulation. A second reading of the plan
 added cases R1 to R3, and R4 came from the first channel simulation and changed the
 bias amplifier, so it is entered here with the same columns. Rows 14, 15 and 19 come
-from the review of the first release's runs, and R5 from the runs that followed. The table gives each finding with its failing case, its
+from the review of the first release's runs, R5 from the runs that followed, and A1 to A5 from the review of
+the first release at the three corners and with mismatch. The table gives each finding with its failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -192,4 +193,61 @@ severity, the fix and the test or run that covers it.
      - reltol 1e-4 in every deck, with its reason in the configuration.
      - channel and search benches print ``decision_errors`` (rows
        ``decisions_channel``, ``decisions_search``).
-
+   * - A1
+     - bias_ota's offset has a sigma of 3.9 mV in 10 samples, 1 % of the
+       sensor voltage and about 2.6 codes of sigma on the 1 % step. The
+       weakly inverted 0.5u/8u lower halves of the mirror gave 3.2 mV of it.
+     - serious
+     - Mirror lower halves of 2u/40u (four 10 um segments) and input pairs of
+       16u/8u. The offset sigma is 0.675 mV over 20 samples, and bias_pm is
+       64.2 deg or more at every corner (note bias-ota-mismatch).
+     - bias_offset bench (row ``bias_offset``, 20 samples); bias bench (row
+       ``bias_pm``) at every corner; mismatch bench (row ``mm_step``).
+   * - A2
+     - Ifb was +1.49 % of 0.625 IREF at fast_hot on the 500 nA range (3.9
+       codes of step error) and +25 % on the 50 nA range, where the long lv
+       NMOS stacks left saturation at a few tens of mV of gate drive.
+     - serious
+     - Low-voltage cascode mirrors in fb_dac and bias_gen, a sink dense
+       enough to keep 0.14 V of gate drive at 6.25 nA, and an NMOS beside the
+       PMOS output switch. Ifb is within 0.25 % on the 500 nA range and
+       1.25 % on the others at every corner, and within 0.7 % for the output
+       100 mV either side of VREF (note fb-dac-accuracy). Its mismatch sigma
+       is 2.5 % on the 500 nA range, which needs a gain trim, so the mismatch
+       row of the step stays open.
+     - dac bench (``fb_err`` and ``fb_comp`` figures) at every corner;
+       mismatch bench (row ``mm_step``, 20 samples).
+   * - A3
+     - At slow_cold the 10 MOhm search ended 4.6 LSB off. Railed trials
+       dumped C1 onto VG at each reset (VG up to 340 mV away for 20 to
+       30 us), and once VG was held, the reset switches still put 10 fC into
+       C1 at each release, five periods of one LSB on range 0.
+     - serious
+     - VG is held at the dump through a reset that also shorts int1's gain
+       node, and a dummy on VG driven one gate later takes back the switches'
+       charge. The 10 MOhm search at slow_cold leaves 0.876 LSB, and every
+       search at every corner is within 0.9 LSB (note residual-10m-slow-cold).
+     - search bench at 100 kOhm, 1 MOhm and 10 MOhm at every corner (rows
+       ``residual_100k``, ``residual_1m``, ``residual_10m``), on the limited
+       build where the kit's build stops.
+   * - A4
+     - The 1 % step at 1 MOhm came out 5.8 codes short at fast_hot on the
+       limited build, with V1 peaking at 0.43 V against 0.35 V.
+     - serious
+     - Ifb's +1.49 % at fast_hot is fixed under A2, and VG is held through the
+       resets under A3. On the extracted array with the cells before the
+       feedback DAC's rework the step is -3.79 codes and V1 peaks at 424 mV,
+       so V1 stays open (the int2 coefficient, an rppd resistor over a MIM
+       capacitor, is the suspect).
+     - channel bench at fast_hot on the limited build (rows ``step_1pct_1m``,
+       ``v1_swing``).
+   * - A5
+     - dnl_500n was 0.714 LSB worst of 20 samples on the schematic array,
+       0.09 LSB from its limit before any layout gradient, and dnl_stretch
+       missed.
+     - moderate
+     - The unit is 0.34u/20u, four times the area at the same W/L, which
+       keeps the 5 uA range's headroom. The array was then drawn and its
+       extraction is simulated in every bench.
+     - dac bench (rows ``dnl_500n``, ``dnl_stretch``, 20 samples) on the
+       extracted array; dac_array's own cell_error row.

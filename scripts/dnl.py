@@ -12,7 +12,8 @@ UNIT_PER_IREF_5U = 0.1953125      # 19.53125 nA per 100 nA of IREF
 FB_PER_IREF = {0: 0.0625, 1: 0.625, 2: 6.25}
 TOTAL_TOLERANCE = 1e-3            # spread of out + dump over the sweep
 POINT_NAMES = ["iref_meas", "fs_5u"] + [
-    "fb_%s_r%d" % (side, r) for r in FB_PER_IREF for side in ("up", "down")]
+    "fb_%s%s_r%d" % (side, level, r) for r in FB_PER_IREF for side in ("up", "down")
+    for level in ("", "_lo", "_hi")]
 
 
 class BenchDataError(Exception):
@@ -126,7 +127,21 @@ def figures(directory):
     for r, ratio in FB_PER_IREF.items():
         mean = (points["fb_up_r%d" % r] + points["fb_down_r%d" % r]) / 2
         result.append(("fb_err_r%d_pct" % r, 100 * (mean / (ratio * iref) - 1)))
+    for r in FB_PER_IREF:
+        result.append(("fb_comp_r%d_pct" % r, compliance(points, r)))
     return result
+
+
+def compliance(points, r):
+    # Worst move of either current with out 100 mV off VREF, signed.
+    moves = []
+    for side in ("up", "down"):
+        centre = points["fb_%s_r%d" % (side, r)]
+        if centre <= 0:
+            raise BenchDataError("fb_%s_r%d is %g, not a positive current" % (side, r, centre))
+        for level in ("lo", "hi"):
+            moves.append(100 * (points["fb_%s_%s_r%d" % (side, level, r)] / centre - 1))
+    return max(moves, key=abs)
 
 
 def main(argv):

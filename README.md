@@ -77,47 +77,55 @@ The IP's pins are listed below.
 
 ## 3 Results
 
-Every figure below comes from the schematic (every cell as transistors, with estimated wire loads). Two builds of
-the kit's PSP 103 MOS model are used. The sign-off figures come from `signoff run` and `signoff sim`, which load the
-kit's compiled model. That model has no Newton limiting, so some long transients stop with "timestep too small" at
-a comparator decision (section 3.2). Those runs are repeated by `make limited` on the project's limited build of the
-same source (models/psp103_limit), whose DC and AC results match the kit's within 1e-6 (`make psp-check`). The
+The DAC unit array is drawn (layout/dac_array.py) and every channel bench simulates its extracted netlist, with
+the parallel fingers of each cell merged and the wiring capacitance kept whole (doc/notes, dac-array-extraction-cost).
+The other cells are simulated as schematics with estimated wire loads. Two builds of the kit's PSP 103 MOS model are
+used. The sign-off figures come from `signoff run` and `signoff sim`, which load the kit's compiled model. That model
+has no Newton limiting, so some long transients stop with "timestep too small" at a comparator decision (section
+3.2). Those runs are repeated on the project's limited build of the same source (models/psp103_limit), whose DC and
+AC results match the kit's within 1e-6 (`make psp-check`), by `make limited` and `scripts/limited_check.py`. The
 limits are the specification's, held by signoff/clinic_ohm.limits.toml, and the project's own rows in
 signoff/clinic_ohm.toml.
 
 ### 3.1 Main function and loop
 
-The figures of the whole channel and of the search are given below. "kit" names a `signoff run` bench on the kit's
-build, "limited" a `make limited` run or a `scripts/limited_check.py` run on the limited build, at the corner given.
-The channel converts at 1 MOhm on the 500 nA range unless stated.
+The figures of the whole channel and of the search are given below. "kit" names a `signoff sim` run on the kit's
+build, "limited" a `scripts/limited_check.py` run on the limited build, at the corner given. The view is the DAC
+array's: "extracted" for the merged extraction of the drawn array, "schematic" for cells/dac_array.spice. The cells
+are those of the commit named, where a later commit has changed a cell that the run depends on. The channel converts
+at 1 MOhm on the 500 nA range unless stated. The test run (`make test`) repeats the typ channel, the 10 MOhm step
+and the 10 MOhm search on the limited build, and every kit run, at each commit.
 
-| Figure | Value | Limit | Run | Row |
-|---|---|---|---|---|
-| 1 % step at 1 MOhm, less 264.79 codes | -0.79 codes (codes 4159 and 4423) | +/-4 codes | channel, typ, limited | step_typ |
-| the same at slow_cold | +0.21 codes (codes 5802 and 6067) | +/-4 codes | channel, slow_cold, kit | step_1pct_1m |
-| the same at fast_hot | -3.79 codes (codes 4112 and 4373) | +/-4 codes | channel, fast_hot, limited | step_1pct_1m |
-| 1 % step at 100 kOhm, 5 uA range | +1.21 codes (codes 4104 and 4370) | +/-4 codes | channel, typ, kit | step_100k |
-| 1 % step at 10 MOhm, 50 nA range | -1.79 codes (codes 4188 and 4451) | +/-4 codes | channel, typ, limited | step_10m |
-| power over conversion B, 500 nA range | 4.576 uW | <= 12 uW | channel, typ, limited | power_typ |
-| power, 5 uA and 50 nA ranges | 23.86 uW and 3.895 uW | none | channel at 100 kOhm (kit) and 10 MOhm (limited), typ | |
-| V1 and V2 peaks against VREF | 277.8 mV and 89.5 mV | 350 mV and 300 mV | channel, typ, limited | v1_swing, v2_swing |
-| the same at slow_cold | 237.5 mV and 99.2 mV | as above | channel, slow_cold, kit | v1_swing, v2_swing |
-| the same at fast_hot | 457.7 mV and 162.9 mV | as above | channel, fast_hot, limited | v1_swing missed |
-| feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, typ, limited | fb_timing |
-| decisions against V2 beyond 2 mV | 0 of 493 | 0 | channel, typ, limited | decisions_channel |
-| residual after the search, 100 kOhm | 0.095 / 0.296 / -0.419 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit | residual_100k |
-| residual after the search, 1 MOhm | 0.449 / 1.350 / 0.034 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit | residual_1m |
-| residual after the search, 10 MOhm | 0.602 / -4.59 / 1.21 LSB | +/-1.5 LSB | search, typ (limited) / slow_cold / fast_hot (kit) | residual_10m, missed |
-| search decisions against V2 beyond 2 mV | 0 at every corner | 0 | search at 1 MOhm, kit | decisions_search |
-| open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit and limited | over_open, over_short, over_large |
-| residual over 2 LSB in 32 steps at 1 MOhm | worst +0.546 LSB | +/-1.0 LSB | `make search-sweep`, typ, limited | |
+| Figure | Value | Limit | Run | View, cells | Row |
+|---|---|---|---|---|---|
+| 1 % step at 1 MOhm, less 264.79 codes | -0.79 codes (codes 4059 and 4323) | +/-4 codes | channel, typ, limited | extracted, 24d382d | step_typ |
+| the same at fast_hot | -3.79 codes (codes 4078 and 4339) | +/-4 codes | channel, fast_hot, limited | extracted, 24d382d | step_1pct_1m |
+| power over conversion B, 500 nA range | 4.576 uW | <= 12 uW | channel, typ, limited | extracted, 24d382d | power_typ |
+| V1 and V2 peaks against VREF | 289.8 mV and 92.6 mV | 350 mV and 300 mV | channel, typ, limited | extracted, 24d382d | v1_swing, v2_swing |
+| the same at fast_hot | 424.3 mV and 145.2 mV | as above | channel, fast_hot, limited | extracted, 24d382d | v1_swing missed |
+| VG peak in the conversions | 5.6 mV, 7.0 mV at fast_hot | none | channel, typ and fast_hot, limited | extracted, 24d382d | |
+| feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, typ and fast_hot, limited | extracted, 24d382d | fb_timing |
+| decisions against V2 beyond 2 mV | 0 of 501, 0 of 494 at fast_hot | 0 | channel, typ and fast_hot, limited | extracted, 24d382d | decisions_channel |
+| residual after the search, 100 kOhm | -0.776 / -0.625 / -0.141 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, limited | schematic, 5d3328b with an 8u/0.52u comparator pair | residual_100k |
+| residual after the search, 1 MOhm | -0.382 / 0.389 / -0.590 LSB | +/-1.5 LSB | as above | as above | residual_1m |
+| residual after the search, 10 MOhm | -0.127 / 0.876 / -0.344 LSB | +/-1.5 LSB | as above | as above | residual_10m |
+| residual after the search, 1 MOhm, typ | -0.346 LSB | +/-1.5 LSB | search, typ, limited | extracted, 24d382d | residual_1m |
+| residual after the search, 100 kOhm and 10 MOhm, slow_cold | -0.619 and 0.856 LSB | +/-1.5 LSB | search, slow_cold, limited | extracted, a7ab4e0 | residual_100k, residual_10m |
+| search decisions against V2 beyond 2 mV | 0 in each of the runs above | 0 | search, limited | as above | decisions_search |
+| residual with mismatch, 20 samples | -2.70 to +3.56 LSB | +/-1.5 LSB | mismatch, typ, 20 samples, kit | schematic, cd742c3 | mm_residual, missed |
+| 1 % step with mismatch, 20 samples | -21.3 to +24.4 codes | +/-4 codes | as above | as above | mm_step, missed |
+| open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit | schematic, release 1 | over_open, over_short, over_large |
 
-On the kit's build the channel runs at typ (5.035 ms), fast_hot (4.035 ms) and at 10 MOhm (4.435 ms), and the search
-at 10 MOhm at typ (275 us) stop, so their rows stand in signoff/pending with reasons that start with 'tool:'. The
-runs that finish on both builds agree: the 100 kOhm and 1 MOhm searches at typ give the same residuals to 1e-4 LSB,
-and the three over-range runs the same codes. At slow_cold the 1 MOhm channel ends its search 13 LSB off (code A
-5802), although the search bench reads a residual of 1.35 LSB there, and the 10 MOhm search ends 4.6 LSB off. The
-reset dumps C1 onto VG after each railed trial (doc/notes, residual-10m-slow-cold). Both are open items.
+On the kit's build the channel stops at typ (5.035 ms), at fast_hot, and at 100 kOhm and 10 MOhm at slow_cold
+(4.005 ms and 5.055 ms) and fast_hot, and the search at 10 MOhm stops at typ, so those rows stand in signoff/pending
+with reasons that start with 'tool:'. The open sensor at slow_cold did not finish within 30 minutes on the kit's
+build, nor within 24 minutes on the limited one, so the bad sensors are judged at typ only (signoff/pending).
+
+The search at slow_cold is held by its reset. A trial that rails V1 used to dump C1 onto VG, and the reset
+switches put about 10 fC into C1 at each release. VG is now held at the dump through the reset, and a dummy takes
+the switches' charge back (doc/notes, residual-10m-slow-cold). The offsets of int1, int2 and the comparator moved
+each decision by up to 3.6 LSB between mismatch samples. Sizing them down met the mismatch row but moved the
+slow_cold residuals past their limit and slowed the channel, so it was withdrawn (doc/notes, search-trial-offsets).
 
 ### 3.2 Comparator and model build
 
@@ -163,6 +171,13 @@ The block benches give the figures below (`signoff run`, kit's build).
 
 The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
 (row seq_reset).
+
+The crossed corners (ss at 0 C with the passives at their fast extreme, ff at 70 C and 1.14 V with the passives
+at their slow extreme) were run once with `make crossings`, outside the test run. bias and track, on the present
+bias_ota, met every row there except bias_err (+0.98 mV at 10 MOhm, ff at 70 C) and bias_settle (5.3 us), both of
+which are open at typ as well. bias_pm was 70.2 deg or more and the tracking gain 0.988 or more. int1, int2 and the
+comparator met every row there (int1 pm 61.9 deg, int2 pm 65.2 deg, regeneration 2.9 ns) only with the offset
+sizes that were later withdrawn, so they stay to be run on the present cells, as does the dac bench (signoff/pending).
 
 ### 3.4 Power
 
