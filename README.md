@@ -154,19 +154,22 @@ and 4423), so the step moved by 0 codes.
 
 ### 3.3 Amplifiers and DAC
 
-The block benches give the figures below (`signoff run`, kit's build).
+The block benches give the figures below (`signoff sim`, kit's build, cells of b6b4ca9 for bias_ota and the feedback DAC).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB, worst 71.1 dB | >= 55 dB | int1, typ; worst at fast_hot |
 | int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg, worst 79.2 deg | >= 60 deg | int1, typ; worst at slow_cold |
 | int2 gain and phase margin | 67.6 dB and 70.4 deg, worst 62.6 dB and 67.6 deg | >= 55 dB, >= 60 deg | int2, typ; worst at fast_hot and slow_cold |
-| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.1 to 102.8 deg, worst 64.1 deg | >= 60 deg | bias, typ; worst at fast_hot |
-| SNS_N tracking of VG | 0.9998, worst 0.9874 | 0.95 to 1.05 | track, typ; worst at fast_hot |
+| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.6 deg worst at typ, 64.2 deg at fast_hot | >= 60 deg | bias, typ and fast_hot |
+| SNS_N tracking of VG | 0.9994, worst 0.9867 | 0.95 to 1.05 | track, typ; worst at fast_hot |
 | bias amplifier supply current | 0.717 uA, worst 0.721 uA | <= 0.8 uA | track, typ; worst at slow_cold |
-| sensor voltage error at 100 kOhm | -0.40 mV | +/-0.2 mV | track, typ, missed |
-| sensor voltage settling after a 4 mV step of VG | 4.9 us, worst 5.3 us | <= 0.5 us | track, typ; worst at slow_cold, missed |
-| DAC DNL, worst of 20 mismatch samples | 0.716 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples |
+| sensor voltage error at 100 kOhm | -0.251 mV | +/-0.2 mV | track, typ, missed |
+| bias amplifier offset, sigma of 20 samples | 0.675 mV | <= 1 mV | bias_offset, typ, 20 samples |
+| sensor voltage settling after a 4 mV step of VG | 4.13 us, worst 5.03 us | <= 0.5 us | track, typ; worst at slow_cold, missed |
+| DAC DNL, worst of 20 mismatch samples | 0.36 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples, extracted array (doc/notes, dac-bench-convergence) |
+| Ifb against its ideal, 50 nA / 500 nA / 5 uA | within +1.25 / +0.25 / -0.75 % at every corner | +/-2 / +/-0.4 / +/-2 % | dac, three corners (doc/notes, fb-dac-accuracy) |
+| Ifb sigma of 20 samples, 50 nA / 500 nA / 5 uA | 5.8 / 2.5 / 2.4 % | none | dac, typ, 20 samples |
 | DAC full scale on the 5 uA range | -0.008 %, -0.566 %, +0.572 % | +/-1 % | dac, typ, slow_cold, fast_hot |
 
 The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
