@@ -34,4 +34,4 @@ The figures below come from the dac bench without mismatch. The compliance figur
 
 ## 4 Open points
 
-Mismatch dominates Ifb. Over the 20 mismatch samples of the dac bench at typ, Ifb has a sigma of 5.8 % on the 50 nA range, 2.5 % on the 500 nA range and 2.4 % on the 5 uA range. The full scale of the baseline DAC moves with it (2.5 % sigma on the 5 uA range), because both come from the same IREF mirror, PMOS diode and range legs. By estimate from the kit's threshold mismatch, the largest terms are the IREF mirror (xn0 against xnp, 12 um2 each, about 3 %) and the PMOS diode against legs A and B (15 um2, about 2 %), and the 50 nA range adds stack B's single ib_fb finger (8 um2, about 3 %). A sigma of 0.4 % would take several thousand square micrometres in each of these pairs, so it needs a trim rather than area.
+Mismatch dominates Ifb. Over the 20 mismatch samples of the dac bench at typ, Ifb has a sigma of 6.3 % on the 50 nA range, 2.7 % on the 500 nA range and 2.3 % on the 5 uA range, with the drawn array. The first design gave 4.8 %, 3.7 % and 2.7 % with the same seeds and array. The full scale of the baseline DAC moves with it (2.5 % sigma on the 5 uA range), because both come from the same IREF mirror, PMOS diode and range legs. By estimate from the kit's threshold mismatch, the largest terms are the IREF mirror (xn0 against xnp, 12 um2 each, about 3 %) and the PMOS diode against legs A and B (15 um2, about 2 %), and the 50 nA range adds stack B's single ib_fb finger (8 um2, about 3 %). A sigma of 0.4 % would take several thousand square micrometres in each of these pairs, so it needs a trim rather than area.
