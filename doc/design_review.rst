@@ -213,7 +213,7 @@ severity, the fix and the test or run that covers it.
        PMOS output switch. Ifb is within 0.25 % on the 500 nA range and
        1.25 % on the others at every corner, and within 0.7 % for the output
        100 mV either side of VREF (note fb-dac-accuracy). Its mismatch sigma
-       is 2.5 % on the 500 nA range, which needs a gain trim, so the mismatch
+       is 2.7 % on the 500 nA range, which needs a gain trim, so the mismatch
        row of the step stays open.
      - dac bench (``fb_err`` and ``fb_comp`` figures) at every corner;
        mismatch bench (row ``mm_step``, 20 samples).

@@ -169,7 +169,7 @@ The block benches give the figures below (`signoff sim`, kit's build, cells of b
 | sensor voltage settling after a 4 mV step of VG | 4.13 us, worst 5.03 us | <= 0.5 us | track, typ; worst at slow_cold, missed |
 | DAC DNL, worst of 20 mismatch samples | 0.36 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples, extracted array (doc/notes, dac-bench-convergence) |
 | Ifb against its ideal, 50 nA / 500 nA / 5 uA | within +1.25 / +0.25 / -0.75 % at every corner | +/-2 / +/-0.4 / +/-2 % | dac, three corners (doc/notes, fb-dac-accuracy) |
-| Ifb sigma of 20 samples, 50 nA / 500 nA / 5 uA | 5.8 / 2.5 / 2.4 % | none | dac, typ, 20 samples |
+| Ifb sigma of 20 samples, 50 nA / 500 nA / 5 uA | 6.3 / 2.7 / 2.3 % | none | dac, typ, 20 samples |
 | DAC full scale on the 5 uA range | -0.008 %, -0.566 %, +0.572 % | +/-1 % | dac, typ, slow_cold, fast_hot |
 
 The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
