@@ -117,20 +117,16 @@ def assemble(root, config, bench, corner, point, options):
 
 
 def extracted(root, cell, netlist):
-    """The cell's extracted netlist, as the sign-off runs simulate a drawn cell.
-
-    Magic leaves the substrate of the wiring capacitors as a node of its own,
-    which is tied to ground here.
-    """
+    """The cell's extracted netlist, as the sign-off runs simulate a drawn cell."""
     path = os.path.join(root, netlist)
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError:
-        raise CheckError(f"{path} is missing; run signoff extract for the drawn cell {cell}") from None
+        raise CheckError(f"{path} is missing; `make extracted` writes it for the drawn cell {cell}") from None
     if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
         raise CheckError(f"{path} holds no subcircuit {cell}")
-    return re.sub(r"\buntied_substrate\b", "0", text).splitlines()
+    return text.splitlines()
 
 
 def inline(root, lines, folder, leaves):

@@ -166,12 +166,14 @@ def test_drawn_cell_takes_its_extraction(project):
     (project / "signoff" / "clinic_ohm.toml").write_text(CONFIG + DRAWN)
     (project / "build" / "extracted").mkdir(parents=True)
     (project / "build" / "extracted" / "leaf.spice").write_text(
-        "* leaf, extracted\n.subckt leaf a\nX0 a a a a sg13_lv_pmos w=1u l=1u\nCw1 a untied_substrate 1f\n.ends\n")
+        "* leaf, extracted\n.subckt leaf a\nX0 a a a a sg13_lv_pmos w=1u l=1u\nCw1 a untied_substrate 1f\n"
+        "Rsubstrate untied_substrate 0 1m\n.ends\n")
     config = limited_check.load_config(str(project))
     deck = limited_check.assemble(str(project), config, config["benches"]["channel"],
                                   config["corners"]["typ"], {}, None).splitlines()
     assert f".include {project}/cells/leaf.spice" not in deck
-    assert "Cw1 a 0 1f" in deck and "X0 a a a a sg13_lv_pmos w=1u l=1u" in deck
+    assert "Cw1 a untied_substrate 1f" in deck and "X0 a a a a sg13_lv_pmos w=1u l=1u" in deck
+    assert "Rsubstrate untied_substrate 0 1m" in deck
 
 
 def test_drawn_cell_takes_the_configured_netlist(project):
