@@ -68,7 +68,7 @@ step-100k: seq
 
 # Each block's shortest bench at the crossed corners, once and outside the
 # test run
-CROSSING_BENCHES := bias track int1 int2 dac comparator
+CROSSING_BENCHES := bias track int1 int2 dac fb comparator
 
 crossings: seq extracted
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) \

@@ -1,13 +1,10 @@
-* clinic-ohm dac: baseline DAC codes and feedback currents from IREF
+* clinic-ohm dac: baseline DAC codes from IREF
 * ---------------------------------------------------------------------------
-* dac.sp    baseline DAC linearity and feedback currents
+* dac.sp    baseline DAC linearity and full scale
 * ---------------------------------------------------------------------------
-* A DC sweep of the code source steps the 500 nA range through all 256
-* codes, and the output and dump currents go to dac_codes.txt. Operating
-* points then add code 255 with the half cell on the 5 uA range and the
-* feedback DAC's up and down currents on each range, with its output at VREF
-* and 100 mV either side, to dac_points.txt.
-* scripts/dnl.py turns both files into the figures.
+* The feedback DAC is measured by its own bench. With it in this deck, a
+* third of the sweep's points fell back to gmin stepping, and some runs to a
+* transient operating point (doc/notes/dac-bench-convergence.md).
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -24,12 +21,9 @@ riref    irefp    0        100G
 * Output ammeters, both sides held at VREF
 * ---------------------------------------------------------------------------
 * The dump is held by its source directly. Through 100 Ohm, every point of
-* the sweep fell back to gmin stepping. vfbset moves the feedback output
-* 100 mV either side of VREF for the compliance points.
+* the sweep fell back to gmin stepping.
 vmout    vg       vrefp    0
 vmdump   dumpn    vdumpp   0
-vmfb     fbout    fbset    0
-vfbset   fbset    vrefp    0
 
 * ---------------------------------------------------------------------------
 * Static controls, 1 kOhm each
@@ -38,10 +32,6 @@ vrng1 rng1_s 0 0
 rrng1 rng1_s rng1 1k
 vrng0 rng0_s 0 0
 rrng0 rng0_s rng0 1k
-vup   up_s   0 0
-rup   up_s   up   1k
-ven   en_s   0 0
-ren   en_s   en   1k
 vh    h_s    0 0
 rh    h_s    half 1k
 
@@ -90,25 +80,25 @@ rb2   b2_s   b2    1k
 rb3   b3_s   b3    1k
 
 * ---------------------------------------------------------------------------
-* Bias and both DACs
+* Bias and DAC
 * ---------------------------------------------------------------------------
 xbias  irefp rng1 rng0 ib_ota ib_int1a ib_int1b ib_int2 ib_dac ib_fb vdd 0 bias_gen
 xdbias ib_dac rng1 rng0 vbp vbc vdd 0 dac_bias
 xarray vbp vbc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 vdd dac_array
 xsteer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 half vg dumpn vdd 0 dac_steer
-xfb    fbout dumpn up en ib_fb vdd 0 fb_dac
 
 * ---------------------------------------------------------------------------
 * Amplifier bias inputs
 * ---------------------------------------------------------------------------
 * Diodes of the kind that the amplifiers present on their bias pins: the
 * bias OTA takes ib_ota into a PMOS diode, the integrators take theirs into
-* NMOS diodes.
+* NMOS diodes, and the feedback DAC takes ib_fb into a PMOS diode.
 xlota  ib_ota   ib_ota   vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl1a   ib_int1a ib_int1a 0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl1b   ib_int1b ib_int1b 0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl2    ib_int2  ib_int2  0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlfb   ib_fb    ib_fb    vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------------------
 * Initial guess
@@ -119,7 +109,6 @@ xl2    ib_int2  ib_int2  0   0   sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.6
 * transient operating point.
 .nodeset v(vbp)={vdd-0.33}       v(ib_dac)={vdd-0.33}    v(xdbias.nr)={vdd-0.22}
 .nodeset v(vbc)={vdd-0.5}        v(xdbias.nd)={vdd-0.28} v(xdbias.nc)=0.15
-.nodeset v(ib_fb)={vdd-0.37}     v(xfb.vcp)={vdd-0.43}   v(xfb.vcn)=0.32     v(xfb.a)=0.36
 .nodeset v(xbias.vcp)={vdd-0.52} v(xbias.pb)={vdd-0.44}  v(xbias.n2b)=0.42   v(xbias.n1b)=0.2
 .nodeset v(irefp)=0.5            v(xbias.n1)=0.235
 
@@ -129,7 +118,7 @@ set num_threads=1
 * point. With the drawn array, the nominal run at typ fell back to a
 * transient operating point at the default limits.
 option itl1=500 itl2=300
-save v(vdd) i(vmout) i(vmdump) i(vmfb) i(vmiref)
+save v(vdd) i(vmout) i(vmdump) i(vmiref)
 set wr_singlescale
 set wr_vecnames
 
@@ -139,18 +128,6 @@ set wr_vecnames
 let supply = 0
 let iref_meas = 0
 let fs_5u = 0
-let fb_up_r0 = 0
-let fb_up_r1 = 0
-let fb_up_r2 = 0
-let fb_down_r0 = 0
-let fb_down_r1 = 0
-let fb_down_r2 = 0
-foreach r 0 1 2
-  let fb_up_lo_r$r = 0
-  let fb_up_hi_r$r = 0
-  let fb_down_lo_r$r = 0
-  let fb_down_hi_r$r = 0
-end
 
 op
 let supply = v(vdd)
@@ -173,51 +150,7 @@ alter vrng0 dc = 0
 alter vh dc = $high
 op
 let fs_5u = i(vmout)
-alter vh dc = 0
-alter vcode dc = 0
-
-* ---------------------------------------------------------------------------
-* Feedback DAC, up and down on each range, out at VREF and 100 mV off
-* ---------------------------------------------------------------------------
-alter ven dc = $high
-foreach r 0 1 2
-  if $r = 0
-    alter vrng1 dc = 0
-    alter vrng0 dc = 0
-  end
-  if $r = 1
-    alter vrng1 dc = 0
-    alter vrng0 dc = $high
-  end
-  if $r = 2
-    alter vrng1 dc = $high
-    alter vrng0 dc = 0
-  end
-  alter vup dc = $high
-  op
-  let fb_up_r$r = i(vmfb)
-  alter vfbset dc = -0.1
-  op
-  let fb_up_lo_r$r = i(vmfb)
-  alter vfbset dc = 0.1
-  op
-  let fb_up_hi_r$r = i(vmfb)
-  alter vup dc = 0
-  op
-  let fb_down_hi_r$r = -i(vmfb)
-  alter vfbset dc = -0.1
-  op
-  let fb_down_lo_r$r = -i(vmfb)
-  alter vfbset dc = 0
-  op
-  let fb_down_r$r = -i(vmfb)
-end
-
 print iref_meas fs_5u > dac_points.txt
-print fb_up_r0 fb_down_r0 fb_up_r1 fb_down_r1 fb_up_r2 fb_down_r2 >> dac_points.txt
-print fb_up_lo_r0 fb_up_hi_r0 fb_down_lo_r0 fb_down_hi_r0 >> dac_points.txt
-print fb_up_lo_r1 fb_up_hi_r1 fb_down_lo_r1 fb_down_hi_r1 >> dac_points.txt
-print fb_up_lo_r2 fb_up_hi_r2 fb_down_lo_r2 fb_down_hi_r2 >> dac_points.txt
 .endc
 
 .end

@@ -132,7 +132,7 @@ severity, the fix and the test or run that covers it.
      - serious
      - bias_gen scales the feedback current 100:10:1 with RANGE.
      - rows ``step_100k`` and ``step_10m`` (1 % step with the search code held,
-       at typical); the dac bench prints ``fb_error_pct`` on each range.
+       at typical); the fb bench prints ``fb_err`` on each range.
    * - R3
      - Offsets and mirror errors are simulated only for DNL, though 4 mV of
        combined offset and a 1 % Ifb error break the step row.
@@ -215,7 +215,8 @@ severity, the fix and the test or run that covers it.
        100 mV either side of VREF (note fb-dac-accuracy). Its mismatch sigma
        is 2.7 % on the 500 nA range, which needs a gain trim, so the mismatch
        row of the step stays open.
-     - dac bench (``fb_err`` and ``fb_comp`` figures) at every corner;
+     - fb bench (``fb_err`` and ``fb_comp`` figures, rows ``fb_50n`` to
+       ``fb_comp_r2``) at every corner;
        mismatch bench (row ``mm_step``, 20 samples).
    * - A3
      - At slow_cold the 10 MOhm search ended 4.6 LSB off. Railed trials

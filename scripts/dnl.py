@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# dnl.py    baseline DAC and feedback DAC figures from the dac bench
+# dnl.py    baseline DAC figures from the dac bench
 # ---------------------------------------------------------------------------
 
 import math
@@ -9,11 +9,8 @@ import sys
 
 CODES = 256
 UNIT_PER_IREF_5U = 0.1953125      # 19.53125 nA per 100 nA of IREF
-FB_PER_IREF = {0: 0.0625, 1: 0.625, 2: 6.25}
 TOTAL_TOLERANCE = 1e-3            # spread of out + dump over the sweep
-POINT_NAMES = ["iref_meas", "fs_5u"] + [
-    "fb_%s%s_r%d" % (side, level, r) for r in FB_PER_IREF for side in ("up", "down")
-    for level in ("", "_lo", "_hi")]
+POINT_NAMES = ["iref_meas", "fs_5u"]
 
 
 class BenchDataError(Exception):
@@ -26,7 +23,7 @@ class BenchDataError(Exception):
 
 def read_text(path):
     if not os.path.isfile(path):
-        raise BenchDataError("%s is missing; the dac deck did not write it" % path)
+        raise BenchDataError("%s is missing; the deck did not write it" % path)
     with open(path) as handle:
         return handle.read()
 
@@ -61,7 +58,7 @@ def read_codes(path):
     return out, dump
 
 
-def read_points(path):
+def read_points(path, names=POINT_NAMES):
     points = {}
     for row, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
@@ -70,7 +67,7 @@ def read_points(path):
         if not equals:
             raise BenchDataError("%s line %d: no 'name = value' in '%s'" % (path, row, line))
         points[name.strip()] = number(value.strip(), "%s line %d" % (path, row))
-    missing = [name for name in POINT_NAMES if name not in points]
+    missing = [name for name in names if name not in points]
     if missing:
         raise BenchDataError("%s: no value for %s" % (path, ", ".join(missing)))
     if points["iref_meas"] <= 0:
@@ -123,25 +120,7 @@ def figures(directory):
     result.append(("fs_error_5u_pct", 100 * (points["fs_5u"] / ideal_5u - 1)))
     ideal_500n = 255 * UNIT_PER_IREF_5U / 10 * iref
     result.append(("fs_error_500n_pct", 100 * (out[-1] / ideal_500n - 1)))
-
-    for r, ratio in FB_PER_IREF.items():
-        mean = (points["fb_up_r%d" % r] + points["fb_down_r%d" % r]) / 2
-        result.append(("fb_err_r%d_pct" % r, 100 * (mean / (ratio * iref) - 1)))
-    for r in FB_PER_IREF:
-        result.append(("fb_comp_r%d_pct" % r, compliance(points, r)))
     return result
-
-
-def compliance(points, r):
-    # Worst move of either current with out 100 mV off VREF, signed.
-    moves = []
-    for side in ("up", "down"):
-        centre = points["fb_%s_r%d" % (side, r)]
-        if centre <= 0:
-            raise BenchDataError("fb_%s_r%d is %g, not a positive current" % (side, r, centre))
-        for level in ("lo", "hi"):
-            moves.append(100 * (points["fb_%s_%s_r%d" % (side, level, r)] / centre - 1))
-    return max(moves, key=abs)
 
 
 def main(argv):

@@ -43,9 +43,6 @@ def test_perfect_ramp():
     values = figures("dnl_ramp")
     assert values["dnl_lsb"] < 1e-6
     assert abs(values["fs_error_5u_pct"]) < 1e-6
-    for r in range(3):
-        assert abs(values["fb_err_r%d_pct" % r]) < 1e-6
-        assert abs(values["fb_comp_r%d_pct" % r]) < 1e-6
 
 
 @pytest.mark.parametrize("case, code", [("dnl_double_early", 100), ("dnl_double_late", 200)])
@@ -64,24 +61,10 @@ def test_missing_code():
     assert values["dnl_code"] == 128
 
 
-def test_offsets_keep_their_sign_and_size():
-    # Full scale 1% high; up 2% high on range 1; both 1% low on range 2.
+def test_full_scale_error_keeps_its_sign_and_size():
+    # Full scale 1 % high on the 5 uA range.
     values = figures("dnl_offsets")
     assert values["fs_error_5u_pct"] == pytest.approx(1.0, abs=1e-4)
-    assert values["fb_err_r0_pct"] == pytest.approx(0.0, abs=1e-4)
-    assert values["fb_err_r1_pct"] == pytest.approx(1.0, abs=1e-4)
-    assert values["fb_err_r2_pct"] == pytest.approx(-1.0, abs=1e-4)
-
-
-@pytest.mark.parametrize("case, worst", [("dnl_comp_down", 0.8), ("dnl_comp_up", -0.8)])
-def test_compliance_is_the_larger_move_with_its_sign(case, worst):
-    # Up 0.5 % low at -100 mV and down 0.8 % high at +100 mV, then the
-    # magnitudes swapped; both moves are on the 500 nA range alone.
-    values = figures(case)
-    assert values["fb_comp_r1_pct"] == pytest.approx(worst, abs=1e-4)
-    assert values["fb_comp_r0_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert values["fb_comp_r2_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert values["fb_err_r1_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -92,7 +75,6 @@ def test_compliance_is_the_larger_move_with_its_sign(case, worst):
     ("dnl_short", "255 codes, expected 256"),
     ("dnl_garbled", "is not a number"),
     ("dnl_no_fs", "no value for fs_5u"),
-    ("dnl_no_comp", "no value for fb_down_hi_r2"),
     ("dnl_leak", "operating point is suspect"),
     ("dnl_unconverged", "transient op"),
 ])
