@@ -30,23 +30,26 @@ xm7   o     tap   sb    vdd  sg13_lv_pmos w=16u    l=8u   ng=2 as=5.44p ad=3.04p
 * Self-cascode mirror
 * ---------------------------------------------------------------------------
 * Each lower half is a 2u/40u device drawn as four 10 um segments, the kit's
-* longest.
+* longest. The upper halves are wide and short, so the middle nodes sit low
+* and the output half stays saturated while the sink's gate swings over the
+* sensor range. The first stage's gain, and with it the systematic error at
+* 100 kOhm, is set here.
 xm8a  m1    d     m1a   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ lower half, 80 um2 in all for matching
 xm8b  m1a   d     m1b   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
 xm8c  m1b   d     m1c   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
 xm8d  m1c   d     vss   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
-xm9   d     d     m1    vss  sg13_lv_nmos w=6u     l=4u   as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  $ upper half, 30 x density of the stack
+xm9   d     d     m1    vss  sg13_lv_nmos w=16u    l=2u   as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u  $ upper half, 160 x density of the stack
 xm10a m2    d     m2a   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
 xm10b m2a   d     m2b   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
 xm10c m2b   d     m2c   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
 xm10d m2c   d     vss   vss  sg13_lv_nmos w=2u     l=10u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ as xm8a
-xm11  o     d     m2    vss  sg13_lv_nmos w=6u     l=4u   as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  $ as xm9
+xm11  o     d     m2    vss  sg13_lv_nmos w=16u    l=2u   as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u  $ as xm9
 
 * ---------------------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------------------
-xm12  out   o     vss   vss  sg13_lv_nmos w=2.8u   l=2u   as=0.952p  ad=0.952p  ps=6.28u   pd=6.28u   $ short for less gate load, gate stays inside the mirror's range
-xm13  out   ib    vdd   vdd  sg13_lv_pmos w=10u    l=3.6u as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u  $ 550 nA, sets the sink's gm at 10 MOhm
+xm12  out   o     vss   vss  sg13_lv_nmos w=1.7u   l=0.8u as=0.578p  ad=0.578p  ps=4.08u   pd=4.08u   $ short, for a small load on o and a gate near d
+xm13  out   ib    vdd   vdd  sg13_lv_pmos w=10u    l=3.6u as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u  $ 0.5 uA, sets the sink's gm at 10 MOhm
 
 * ---------------------------------------------------------------------------
 * Miller compensation
