@@ -71,7 +71,7 @@ ctv2     tv2     0        50f
 * ---------------------------------------------------------------------------
 * Comparator threshold
 * ---------------------------------------------------------------------------
-* The input steps by 0.5 mV a decision over +/-12 mV, up and then down. The
+* The input steps by 1 mV a decision over +/-24 mV, up and then down. The
 * clock starts after the trial path's runs, which it would slow down.
 .param cperiod = 1u
 .param cstart  = 60u
@@ -79,7 +79,7 @@ ctv2     tv2     0        50f
 vcclk    cclk_s  0        pulse(0 {vdd} {cstart + cperiod/2} 2n 2n {cperiod/2 - 2n} {cperiod})
 rcclk    cclk_s  cclk     1k
 ccclk    cclk    0        0.5p
-bcin     cin_s   0        v = {vref} - 12m + 0.5m * max(0, min(floor((time - {cstart}) / {cperiod}), 2 * {csteps} - floor((time - {cstart}) / {cperiod})))
+bcin     cin_s   0        v = {vref} - 24m + 1m * max(0, min(floor((time - {cstart}) / {cperiod}), 2 * {csteps} - floor((time - {cstart}) / {cperiod})))
 rcin     cin_s   cin      10k
 ccin     cin     0        50f
 xcmp     vrefp   cin      cclk  cout vdd 0 comparator

@@ -19,6 +19,17 @@
 .param rng1 = {range_sel > 1.5 ? vdd : 0}
 .param rng0 = {abs(range_sel - 1) < 0.5 ? vdd : 0}
 
+* Gain trim code g, -64 to 63, on seven static pins in two's complement
+.param gain      = 0
+.param gain_word = {gain < 0 ? gain + 128 : gain}
+.param gain6 = {(floor(gain_word / 64) - 2 * floor(gain_word / 128)) * vdd}
+.param gain5 = {(floor(gain_word / 32) - 2 * floor(gain_word / 64)) * vdd}
+.param gain4 = {(floor(gain_word / 16) - 2 * floor(gain_word / 32)) * vdd}
+.param gain3 = {(floor(gain_word / 8) - 2 * floor(gain_word / 16)) * vdd}
+.param gain2 = {(floor(gain_word / 4) - 2 * floor(gain_word / 8)) * vdd}
+.param gain1 = {(floor(gain_word / 2) - 2 * floor(gain_word / 4)) * vdd}
+.param gain0 = {(gain_word - 2 * floor(gain_word / 2)) * vdd}
+
 * ---------------------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------------------
@@ -55,6 +66,15 @@ csrchp   srchp   0  0.5p
 crng1p   rng1p   0  0.5p
 crng0p   rng0p   0  0.5p
 
+* Static trim pins, driven directly
+vgain6   gain6p  0  {gain6}
+vgain5   gain5p  0  {gain5}
+vgain4   gain4p  0  {gain4}
+vgain3   gain3p  0  {gain3}
+vgain2   gain2p  0  {gain2}
+vgain1   gain1p  0  {gain1}
+vgain0   gain0p  0  {gain0}
+
 * ---------------------------------------------------------------------------
 * Sensor
 * ---------------------------------------------------------------------------
@@ -70,7 +90,8 @@ csnsn    snsn    0     5p
 * ---------------------------------------------------------------------------
 xdut vdd 0 vrefp vdumpp irefp snsp snsn clkp rstp srchp rng1p rng0p
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 valid over
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 clinic_ohm
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ gain6p gain5p gain4p gain3p gain2p gain1p gain0p clinic_ohm
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@
 .subckt clinic_ohm VDD VSS VREF VDUMP IREF SNS_P SNS_N CLK RST_N SEARCH RANGE1 RANGE0
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 CODE12 VALID OVER
 + DAC_CODE0 DAC_CODE1 DAC_CODE2 DAC_CODE3 DAC_CODE4 DAC_CODE5 DAC_CODE6 DAC_CODE7
++ GAIN6 GAIN5 GAIN4 GAIN3 GAIN2 GAIN1 GAIN0
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -76,12 +77,12 @@ cw_fb_up_a   fb_up_a   VSS   20f
 * Pins and comparator into the logic, one threshold at half the supply
 xclk    CLK clk_seq VDD VSS clk_buf
 cw_clk  clk_seq VSS 20f
-aseq_in  [clk_seq RST_N SEARCH RANGE1 RANGE0 comp]
-+         [clk_d rst_n_d search_d rng1_d rng0_d comp_d] seq_adc
+aseq_in  [clk_seq RST_N SEARCH RANGE1 RANGE0 comp GAIN6 GAIN5 GAIN4 GAIN3 GAIN2 GAIN1 GAIN0]
++         [clk_d rst_n_d search_d rng1_d rng0_d comp_d gain6_d gain5_d gain4_d gain3_d gain2_d gain1_d gain0_d] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * Sequencer in Icarus; each list is most significant bit first
-aseq     [clk_d rst_n_d search_d rng1_d rng0_d comp_d]
+aseq     [clk_d rst_n_d search_d rng1_d rng0_d comp_d gain6_d gain5_d gain4_d gain3_d gain2_d gain1_d gain0_d]
 +         [t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d
 +          b3_d b2_d b1_d b0_d half_d int_rst_d fb_en_d fb_up_d
 +          code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d over_d

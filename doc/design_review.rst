@@ -199,8 +199,9 @@ severity, the fix and the test or run that covers it.
        weakly inverted 0.5u/8u lower halves of the mirror gave 3.2 mV of it.
      - serious
      - Mirror lower halves of 2u/40u (four 10 um segments) and input pairs of
-       16u/8u. The offset sigma is 0.675 mV over 20 samples, and bias_pm is
-       64.2 deg or more at every corner (note bias-ota-mismatch).
+       16u/8u, then wider output halves for the systematic error. The offset
+       sigma is 0.711 mV over 20 samples, and bias_pm is 65.6 deg or more at
+       every corner (notes bias-ota-mismatch, bias-vg-tracking).
      - bias_offset bench (row ``bias_offset``, 20 samples); bias bench (row
        ``bias_pm``) at every corner; mismatch bench (row ``mm_step``).
    * - A2
@@ -213,11 +214,16 @@ severity, the fix and the test or run that covers it.
        PMOS output switch. Ifb is within 0.25 % on the 500 nA range and
        1.25 % on the others at every corner, and within 0.7 % for the output
        100 mV either side of VREF (note fb-dac-accuracy). Its mismatch sigma
-       is 2.7 % on the 500 nA range, which needs a gain trim, so the mismatch
-       row of the step stays open.
+       is 2.5 % on the 500 nA range (6.6 codes), more than area can bring to
+       0.4 %, so the sequencer scales the result by (512 + g)/512 with a
+       static trim code g on the new pins GAIN[6:0]. After the trim the step
+       error is -0.22 to +0.25 codes over 20 samples, against -19.1 to +6.7
+       codes before it. Two analog trims in the DAC were tried first and
+       failed fb_50n at fast_hot.
      - fb bench (``fb_err`` and ``fb_comp`` figures, rows ``fb_50n`` to
        ``fb_comp_r2``) at every corner;
-       mismatch bench (row ``mm_step``, 20 samples).
+       mismatch bench (row ``mm_step``, 20 samples); the sequencer's gain
+       test in Icarus (``make seq-test``).
    * - A3
      - At slow_cold the 10 MOhm search ended 4.6 LSB off. Railed trials
        dumped C1 onto VG at each reset (VG up to 340 mV away for 20 to

@@ -6,7 +6,7 @@ SEQ_BUILD    := build/seq
 SEQ_RTL      := rtl/sequencer.sv
 SEQ_COSIM    := rtl/sequencer_cosim.sv
 SEQ_RESET    := tests/seq/reset_test.sv
-SEQ_TESTS    := reset timing decimation search over range
+SEQ_TESTS    := reset timing decimation search over range gain
 SEQ_IVERILOG := iverilog -g2012
 
 .PHONY: seq seq-test seq-reset

@@ -9,6 +9,7 @@ module sequencer (
     input  logic        rst_n,
     input  logic        search,
     input  logic [1:0]  range,
+    input  logic [6:0]  gain,
     input  logic        comp,
     output logic [14:0] therm,
     output logic [3:0]  bin,
@@ -45,6 +46,8 @@ module sequencer (
     logic [1:0] search_sync;
     logic [1:0] range_meta;
     logic [1:0] range_sync;
+    logic [6:0] gain_meta;
+    logic [6:0] gain_sync;
     logic       core_rst_n;
     logic       search_level;
 
@@ -54,11 +57,15 @@ module sequencer (
             search_sync <= '0;
             range_meta  <= '0;
             range_sync  <= '0;
+            gain_meta   <= '0;
+            gain_sync   <= '0;
         end else begin
             reset_sync  <= {reset_sync[0], 1'b1};
             search_sync <= {search_sync[0], search};
             range_meta  <= range;
             range_sync  <= range_meta;
+            gain_meta   <= gain;
+            gain_sync   <= gain_meta;
         end
     end
 
@@ -93,14 +100,21 @@ module sequencer (
     // -----------------------------------------------------------------------
     // Result of a finished conversion
     // -----------------------------------------------------------------------
-    // D = 2 S2 - S1 is odd, so adding 8 before the shift rounds to nearest.
+    // The gain trim scales D by (512 + g) / 512 with g in two's complement.
+    // D = 2 S2 - S1 is odd and 512 + g has no factor 4096, so the product
+    // never lies halfway between codes, and adding half a code before the
+    // shift rounds to nearest. At g = 0 this is exactly (D + 8) >>> 4.
     logic signed [17:0] decimated;
-    logic signed [17:0] code_wide;
+    logic signed [10:0] gain_factor;
+    logic signed [28:0] trimmed;
+    logic signed [28:0] code_wide;
     logic               code_clipped;
     logic [12:0]        code_final;
 
     assign decimated    = 18'(sum2) * 2 - 18'(sum1);
-    assign code_wide    = ((decimated + 18'sd8) >>> 4) + 18'(CODE_MID);
+    assign gain_factor  = 11'sd512 + $signed({{4{gain_sync[6]}}, gain_sync});
+    assign trimmed      = decimated * gain_factor;
+    assign code_wide    = ((trimmed + 29'sd4096) >>> 13) + 29'(CODE_MID);
     assign code_clipped = (code_wide < 0) || (code_wide > CODE_MAX);
     assign code_final   = (code_wide < 0)        ? '0 :
                           (code_wide > CODE_MAX) ? 13'(CODE_MAX) : code_wide[12:0];

@@ -8,12 +8,15 @@
 //
 // The shim moves a port through one 32-bit word and drops what is above it,
 // so the 46 output bits are split into two ports of 23. The a-device still
-// carries one output list, control bits first, then results.
+// carries one output list, control bits first, then results. The gain trim
+// has its own input port after the pins and comp, and takes the end of the
+// input list.
 
 `timescale 1ns / 1ns
 
 module sequencer_cosim (
     input  logic [5:0]  inputs,
+    input  logic [6:0]  gain,
     output logic [22:0] control,
     output logic [22:0] result
 );
@@ -29,12 +32,13 @@ module sequencer_cosim (
     logic        over;
     logic [7:0]  dac_code;
 
-    // [in clk rst_n search rng1 rng0 comp]
+    // [in clk rst_n search rng1 rng0 comp gain6 .. gain0]
     sequencer core (
         .clk      (inputs[5]),
         .rst_n    (inputs[4]),
         .search   (inputs[3]),
         .range    (inputs[2:1]),
+        .gain     (gain),
         .comp     (inputs[0]),
         .therm    (therm),
         .bin      (bin),

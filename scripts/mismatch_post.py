@@ -2,6 +2,7 @@
 # mismatch_post.py    step and residual errors of one mismatch sample
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -10,6 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 IDEAL_STEP_CODES = 264.8
+GAIN_UNIT = 512
+GAIN_MIN, GAIN_MAX = -64, 63
 FB_PER_IREF = {0: 0.0625, 1: 0.625, 2: 6.25}
 POINTS = ["vsens_v", "ifb_up_a", "ifb_down_a", "iref_a", "idac_fs_a", "v2_zero_v", "v2_one_v"]
 FULL_SCALE_LSB = 255.5
@@ -71,6 +74,24 @@ def threshold(columns, vdd, period):
 
 
 # ---------------------------------------------------------------------------
+# Gain trim
+# ---------------------------------------------------------------------------
+# Calibration converts a known step and sets the code g that brings it to its
+# ideal, and the sequencer then scales every result by (512 + g) / 512. The
+# trimmed step is left unrounded to whole codes, as is the untrimmed one.
+
+def gain_code(step_ratio):
+    if not step_ratio > 0:
+        raise waves.WaveError(f"the step is {step_ratio} times its ideal, not a positive ratio")
+    wanted = math.floor(GAIN_UNIT * (1 / step_ratio - 1) + 0.5)
+    return max(GAIN_MIN, min(GAIN_MAX, wanted))
+
+
+def trimmed_step_error(step_ratio, code):
+    return IDEAL_STEP_CODES * (step_ratio * (GAIN_UNIT + code) / GAIN_UNIT - 1)
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 # The step scales with the sensor voltage over Ifb. A decision of the search
@@ -86,8 +107,11 @@ def analyse(directory, vdd, vref, range_sel):
     iref = abs(points["iref_a"])
     vsens_err = points["vsens_v"] / (vref - vref / 3) - 1
     ifb = (abs(points["ifb_up_a"]) + abs(points["ifb_down_a"])) / 2
+    if not ifb > 0 or not iref > 0:
+        raise waves.WaveError(f"Ifb is {ifb} A and IREF {iref} A, so the step has no scale")
     ifb_err = ifb / (FB_PER_IREF[range_sel] * iref) - 1
-    step_error = IDEAL_STEP_CODES * ((1 + vsens_err) / (1 + ifb_err) - 1)
+    step_ratio = (1 + vsens_err) / (1 + ifb_err)
+    code = gain_code(step_ratio)
     lsb = iref * 5 * 10 ** (range_sel - 1) / 256
     dac_lsb_err = abs(points["idac_fs_a"]) / FULL_SCALE_LSB / lsb - 1
 
@@ -102,7 +126,9 @@ def analyse(directory, vdd, vref, range_sel):
     return {
         "vsens_err_pct": round(100 * vsens_err, 4),
         "ifb_err_pct": round(100 * ifb_err, 4),
-        "step_error_codes": round(step_error, 3),
+        "gain_code": code,
+        "step_error_codes": round(trimmed_step_error(step_ratio, code), 3),
+        "step_error_untrimmed_codes": round(IDEAL_STEP_CODES * (step_ratio - 1), 3),
         "dac_lsb_err_pct": round(100 * dac_lsb_err, 4),
         "v2_offset_mv": round(points["v2_zero_v"] * 1e3, 3),
         "v2_per_lsb_mv": round(per_lsb * 1e3, 3),

@@ -80,7 +80,9 @@ def run_script(folder, range_sel="1"):
 def test_ideal_blocks(tmp_path):
     write_run(tmp_path, nominal())
     figures = mismatch_post.analyse(tmp_path, VDD, VREF, 1)
+    assert figures["gain_code"] == 0
     assert figures["step_error_codes"] == pytest.approx(0, abs=1e-3)
+    assert figures["step_error_untrimmed_codes"] == pytest.approx(0, abs=1e-3)
     assert figures["vsens_err_pct"] == pytest.approx(0, abs=1e-4)
     assert figures["ifb_err_pct"] == pytest.approx(0, abs=1e-4)
 
@@ -91,10 +93,61 @@ def test_ideal_blocks(tmp_path):
     (0.404, 63.125e-9, 0.0),
     (0.396, 61.875e-9, 0.0),
 ])
-def test_step_error(tmp_path, vsens, ifb, expected):
+def test_untrimmed_step_error(tmp_path, vsens, ifb, expected):
     write_run(tmp_path, nominal(vsens=vsens, ifb=ifb))
     figures = mismatch_post.analyse(tmp_path, VDD, VREF, 1)
-    assert figures["step_error_codes"] == pytest.approx(expected, abs=2e-3)
+    assert figures["step_error_untrimmed_codes"] == pytest.approx(expected, abs=2e-3)
+
+
+# ---------------------------------------------------------------------------
+# Gain trim
+# ---------------------------------------------------------------------------
+# Ifb 2 % high: g = round(512 x 0.02) = 10, and the step reads
+# 264.8 x (522 / 512 / 1.02 - 1) = -0.122 codes off. The third and fourth
+# cases have the sensor voltage and Ifb off in opposite directions, and at
+# 12 % the code is 61, where 512 x (1 - 1 / 1.12) would give 55.
+
+@pytest.mark.parametrize("vsens, ifb, code, residual", [
+    (0.4, 63.75e-9, 10, -0.1217),
+    (0.404, 62.5e-9, -5, 0.0362),
+    (0.4012, 61.25e-9, -12, -0.1372),
+    (0.3988, 64.375e-9, 17, 0.0266),
+    (0.4, 70e-9, 61, -0.2032),
+])
+def test_gain_trim(tmp_path, vsens, ifb, code, residual):
+    write_run(tmp_path, nominal(vsens=vsens, ifb=ifb))
+    figures = mismatch_post.analyse(tmp_path, VDD, VREF, 1)
+    assert figures["gain_code"] == code
+    assert figures["step_error_codes"] == pytest.approx(residual, abs=2e-3)
+
+
+# Within the range the residual is at most half a trim step of the step
+@pytest.mark.parametrize("ifb_err", [-0.11, -0.052, -0.0131, 0.0007, 0.0243, 0.077, 0.12])
+def test_residual_within_half_step(ifb_err):
+    ratio = 1 / (1 + ifb_err)
+    code = mismatch_post.gain_code(ratio)
+    assert -64 < code < 63
+    bound = 264.8 * ratio * 0.5 / 512
+    assert abs(mismatch_post.trimmed_step_error(ratio, code)) <= bound + 1e-9
+
+
+# Beyond the range the code clips and the leftover is reported
+@pytest.mark.parametrize("ifb, code, residual, untrimmed", [
+    (71.875e-9, 63, -6.2062, -34.5391),
+    (53.125e-9, -64, 7.7882, 46.7294),
+])
+def test_gain_clips(tmp_path, ifb, code, residual, untrimmed):
+    write_run(tmp_path, nominal(ifb=ifb))
+    figures = mismatch_post.analyse(tmp_path, VDD, VREF, 1)
+    assert figures["gain_code"] == code
+    assert figures["step_error_codes"] == pytest.approx(residual, abs=2e-3)
+    assert figures["step_error_untrimmed_codes"] == pytest.approx(untrimmed, abs=2e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan")])
+def test_gain_code_needs_a_positive_ratio(ratio):
+    with pytest.raises(waves.WaveError, match="not a positive ratio"):
+        mismatch_post.gain_code(ratio)
 
 
 def test_ifb_scales_by_range(tmp_path):
@@ -114,11 +167,14 @@ def test_dac_lsb(tmp_path, range_sel, full_scale, expected):
     assert mismatch_post.analyse(tmp_path, VDD, VREF, range_sel)["dac_lsb_err_pct"] == pytest.approx(expected, abs=1e-3)
 
 
-def test_unequal_up_and_down_are_averaged(tmp_path):
+@pytest.mark.parametrize("up, down", [(61.875e-9, -63.75e-9), (63.75e-9, -61.875e-9)])
+def test_unequal_up_and_down_are_averaged(tmp_path, up, down):
     points = nominal()
-    points["ifb_up_a"], points["ifb_down_a"] = 61.875e-9, -63.75e-9
+    points["ifb_up_a"], points["ifb_down_a"] = up, down
     write_run(tmp_path, points)
-    assert mismatch_post.analyse(tmp_path, VDD, VREF, 1)["ifb_err_pct"] == pytest.approx(0.5, abs=1e-4)
+    figures = mismatch_post.analyse(tmp_path, VDD, VREF, 1)
+    assert figures["ifb_err_pct"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["gain_code"] == 3
 
 
 # ---------------------------------------------------------------------------
@@ -150,7 +206,9 @@ def test_script_prints_figures(tmp_path):
     write_run(tmp_path, nominal(vsens=0.404), threshold=3.2e-3)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "step_error_codes = 2.648" in result.stdout
+    assert "gain_code = -5\n" in result.stdout
+    assert "step_error_codes = 0.036\n" in result.stdout
+    assert "step_error_untrimmed_codes = 2.648\n" in result.stdout
     assert "residual_worst_lsb = " in result.stdout
 
 
@@ -182,19 +240,27 @@ def test_transient_op_fails(tmp_path):
         mismatch_post.analyse(tmp_path, VDD, VREF, 1)
 
 
+def test_zero_feedback_current_fails(tmp_path):
+    write_run(tmp_path, nominal(ifb=0.0))
+    with pytest.raises(waves.WaveError, match="no scale"):
+        mismatch_post.analyse(tmp_path, VDD, VREF, 1)
+
+
 def test_twice_printed_point_fails(tmp_path):
     write_run(tmp_path, nominal(), log_extra="vsens_v = 0.41\n")
     with pytest.raises(waves.WaveError, match="2 times"):
         mismatch_post.analyse(tmp_path, VDD, VREF, 1)
 
 
-@pytest.mark.parametrize("garble", ["missing_point", "garbled_point", "missing_data", "bad_range"])
+@pytest.mark.parametrize("garble", ["missing_point", "garbled_point", "nan_point", "missing_data", "bad_range"])
 def test_bad_input_fails_the_script(tmp_path, garble):
     points = nominal()
     if garble == "missing_point":
         del points["ifb_down_a"]
     if garble == "garbled_point":
         points["vsens_v"] = "nan(ind)"
+    if garble == "nan_point":
+        points["ifb_up_a"] = "nan"
     write_run(tmp_path, points)
     if garble == "missing_data":
         os.remove(tmp_path / "mismatch_cmp.dat")

@@ -16,6 +16,7 @@ logic        clk    = 1'b0;
 logic        rst_n  = 1'b1;
 logic        search = 1'b0;
 logic [1:0]  range  = 2'b01;
+logic [6:0]  gain   = 7'd0;
 logic        comp   = 1'b0;
 
 logic [14:0] therm;
@@ -34,6 +35,7 @@ sequencer dut (
     .rst_n    (rst_n),
     .search   (search),
     .range    (range),
+    .gain     (gain),
     .comp     (comp),
     .therm    (therm),
     .bin      (bin),
@@ -185,11 +187,14 @@ function automatic int expected_sum(decisions_t y);
     return total;
 endfunction
 
-function automatic int expected_code(decisions_t y);
-    real scaled;
-    int  value;
-    scaled = expected_sum(y) / 16.0;
-    value  = 4096 + int'($floor(scaled + 0.5));
+// Trimmed code before the clip, rounded to nearest in real arithmetic
+function automatic int expected_wide(decisions_t y, int trim = 0);
+    return 4096 + int'($floor(expected_sum(y) * (512.0 + trim) / 8192.0 + 0.5));
+endfunction
+
+function automatic int expected_code(decisions_t y, int trim = 0);
+    int value;
+    value = expected_wide(y, trim);
     if (value < 0)
         value = 0;
     if (value > 8191)
@@ -209,9 +214,9 @@ function automatic int longest_run(decisions_t y);
     return longest;
 endfunction
 
-function automatic bit expected_over(decisions_t y, int search_code);
+function automatic bit expected_over(decisions_t y, int search_code, int trim = 0);
     int value;
-    value = 4096 + int'($floor(expected_sum(y) / 16.0 + 0.5));
+    value = expected_wide(y, trim);
     return search_code == 0 || search_code == 255 || value < 0 || value > 8191
            || longest_run(y) >= 32;
 endfunction

@@ -98,7 +98,7 @@ def summary(result):
 def test_suite_passes(tmp_path):
     result = run_make("seq-test", tmp_path)
     assert result.returncode == 0, result.stdout[-2000:]
-    assert summary(result) == (6, 0)
+    assert summary(result) == (7, 0)
 
 
 def test_suite_catches_halved_weight(tmp_path):
@@ -109,10 +109,27 @@ def test_suite_catches_halved_weight(tmp_path):
     result = run_make("seq-test", tmp_path, SEQ_RTL=rtl)
     assert result.returncode != 0
     passed, failed = summary(result)
-    assert failed >= 2 and passed + failed == 6
+    assert failed >= 2 and passed + failed == 7
+
+
+@pytest.mark.parametrize("trim, mutant", [
+    ("11'sd512 + $signed(", "11'sd512 - $signed("),
+    (">>> 13", ">>> 12"),
+    ("trimmed + 29'sd4096", "trimmed"),
+])
+def test_suite_catches_broken_gain_trim(tmp_path, trim, mutant):
+    rtl = tmp_path / "trim.sv"
+    text = RTL.read_text()
+    assert trim in text
+    rtl.write_text(text.replace(trim, mutant))
+    result = run_make("seq-test", tmp_path, SEQ_RTL=rtl)
+    assert result.returncode != 0
+    assert "FAIL code of stream" in result.stdout
+    passed, failed = summary(result)
+    assert failed >= 1 and passed + failed == 7
 
 
 def test_suite_counts_missing_rtl(tmp_path):
     result = run_make("seq-test", tmp_path, SEQ_RTL=tmp_path / "absent.sv")
     assert result.returncode != 0
-    assert summary(result) == (0, 6)
+    assert summary(result) == (0, 7)

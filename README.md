@@ -58,7 +58,17 @@ and the feedback DAC then sources Ifb into VG over period k. The result is
     D = sum over k = 1..255 of (511 - 2k) y_k = 2 S2 - S1,     CODE = 4096 + D/16 (rounded, 0..8191)
 
 with S1 the sum of y_k and S2 the sum of the running S1. CODE is 4096 at zero net input and moves by 4096 codes per
-Ifb, so one DAC LSB is 128 codes and a 1 % fall of a 1 MOhm sensor adds 264.8 codes. VALID is high for one period
+Ifb, so one DAC LSB is 128 codes and a 1 % fall of a 1 MOhm sensor adds 264.8 codes.
+
+The conversion gain is set by Ifb against the sensor voltage, and Ifb's mismatch against IREF has a sigma of 2.5 % on
+the 500 nA range, about 6.6 codes on the 1 % step. The static pins GAIN[6:0] therefore carry a gain trim g in two's
+complement (-64 to 63), and the result is
+
+    CODE = 4096 + D (512 + g) / 8192     (rounded, 0..8191)
+
+which is 4096 + D/16 at g = 0. One step of g is 0.195 % of gain, and the range is -12.5 % to +12.3 %. A calibration
+converts a known step on each range and keeps that range's g, which is applied with RANGE. The pins pass through two
+flip-flops and act on the next result. VALID is high for one period
 when CODE changes. OVER is asserted with VALID when the search ended at code 0 or 255, when the code clipped, or
 when 32 decisions in a row had one sign.
 
@@ -73,6 +83,7 @@ The IP's pins are listed below.
 | SNS_P, SNS_N | analog | sensor terminals, SNS_P at the virtual ground VG = VREF |
 | CLK, RST_N, SEARCH | input | 100 kHz clock, reset (active low), search request |
 | RANGE1, RANGE0 | input | static range select |
+| GAIN6 to GAIN0 | input | static gain trim g, two's complement, GAIN6 the sign |
 | CODE[12:0], VALID, OVER, DAC_CODE[7:0] | output | conversion result, its strobe, the out-of-range flag, the search result |
 
 ## 3 Results
