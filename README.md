@@ -123,14 +123,17 @@ and the 10 MOhm search on the limited build, and every kit run, at each commit.
 | residual after the search, 1 MOhm, typ | -0.346 LSB | +/-1.5 LSB | search, typ, limited | extracted, 24d382d | residual_1m |
 | residual after the search, 100 kOhm and 10 MOhm, slow_cold | -0.619 and 0.856 LSB | +/-1.5 LSB | search, slow_cold, limited | extracted, a7ab4e0 | residual_100k, residual_10m |
 | search decisions against V2 beyond 2 mV | 0 in each of the runs above | 0 | search, limited | as above | decisions_search |
-| residual with mismatch, 20 samples | -2.70 to +3.56 LSB | +/-1.5 LSB | mismatch, typ, 20 samples, kit | schematic, cd742c3 | mm_residual, missed |
-| 1 % step with mismatch, 20 samples | -21.3 to +24.4 codes | +/-4 codes | as above | as above | mm_step, missed |
+| residual with mismatch, 20 samples | -4.48 to +2.75 LSB | +/-1.5 LSB | mismatch, typ, 20 samples, kit | schematic, a553455 | mm_residual, missed |
+| 1 % step with mismatch, 20 samples, after the gain trim | -0.22 to +0.25 codes (-19.1 to +6.7 before it) | +/-4 codes | as above | as above | mm_step |
 | open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit | schematic, release 1 | over_open, over_short, over_large |
+| the same at slow_cold and fast_hot | OVER with DAC codes 0, 255 and 255, no decision against V2 beyond 2 mV | OVER | overrange, slow_cold and fast_hot, limited | extracted, 0288898 (open, short at slow_cold) and a553455 | over_open, over_short, over_large |
 
 On the kit's build the channel stops at typ (5.035 ms), at fast_hot, and at 100 kOhm and 10 MOhm at slow_cold
 (4.005 ms and 5.055 ms) and fast_hot, and the search at 10 MOhm stops at typ, so those rows stand in signoff/pending
 with reasons that start with 'tool:'. The open sensor at slow_cold did not finish within 30 minutes on the kit's
-build, nor within 24 minutes on the limited one, so the bad sensors are judged at typ only (signoff/pending).
+build, nor within 24 minutes on the limited one. The runs at slow_cold and fast_hot were then made once on the
+limited build, each in about 14 minutes. They stay out of the test run, which judges the bad sensors at typ only
+(signoff/pending).
 
 The search at slow_cold is held by its reset. A trial that rails V1 used to dump C1 onto VG, and the reset
 switches put about 10 fC into C1 at each release. VG is now held at the dump through the reset, and a dummy takes
@@ -165,25 +168,29 @@ and 4423), so the step moved by 0 codes.
 
 ### 3.3 Amplifiers and DAC
 
-The block benches give the figures below (`signoff sim`, kit's build, cells of b6b4ca9 for bias_ota and the feedback DAC).
+The block benches give the figures below (`signoff sim`, kit's build). The bias amplifier's figures come from the cells
+of a553455, the DAC and feedback DAC figures from the cells of 0288898 with the extracted array, and the integrators'
+from the cells of b6b4ca9.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB, worst 71.1 dB | >= 55 dB | int1, typ; worst at fast_hot |
 | int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg, worst 79.2 deg | >= 60 deg | int1, typ; worst at slow_cold |
 | int2 gain and phase margin | 67.6 dB and 70.4 deg, worst 62.6 dB and 67.6 deg | >= 55 dB, >= 60 deg | int2, typ; worst at fast_hot and slow_cold |
-| bias amplifier phase margin, 100 kOhm to 10 MOhm | 73.6 deg worst at typ, 64.2 deg at fast_hot | >= 60 deg | bias, typ and fast_hot |
-| SNS_N tracking of VG | 0.9994, worst 0.9867 | 0.95 to 1.05 | track, typ; worst at fast_hot |
+| bias amplifier phase margin, 100 kOhm to 10 MOhm | 76.4 deg worst at typ, 81.2 deg at slow_cold, 65.6 deg at fast_hot | >= 60 deg | bias, three corners |
+| SNS_N tracking of VG | 0.9995, worst 0.9868 | 0.95 to 1.05 | track, typ; worst at fast_hot |
 | bias amplifier supply current | 0.717 uA, worst 0.721 uA | <= 0.8 uA | track, typ; worst at slow_cold |
-| sensor voltage error at 100 kOhm | -0.251 mV | +/-0.2 mV | track, typ, missed |
-| bias amplifier offset, sigma of 20 samples | 0.675 mV | <= 1 mV | bias_offset, typ, 20 samples |
-| sensor voltage settling after a 4 mV step of VG | 4.13 us, worst 5.03 us | <= 0.5 us | track, typ; worst at slow_cold, missed |
-| DAC DNL, worst of 20 mismatch samples | 0.36 LSB | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples, extracted array (doc/notes, dac-bench-convergence) |
-| Ifb against its ideal, 50 nA / 500 nA / 5 uA | within +1.25 / +0.25 / -0.75 % at every corner | +/-2 / +/-0.4 / +/-2 % | dac, three corners (doc/notes, fb-dac-accuracy) |
-| Ifb sigma of 20 samples, 50 nA / 500 nA / 5 uA | 6.3 / 2.7 / 2.3 % | none | dac, typ, 20 samples |
-| DAC full scale on the 5 uA range | -0.008 %, -0.566 %, +0.572 % | +/-1 % | dac, typ, slow_cold, fast_hot |
+| sensor voltage error, 100 kOhm / 1 MOhm / 10 MOhm | -0.132 / -0.004 / +0.030 mV | +/-0.2 mV at typ | track, typ |
+| the same at fast_hot | -0.446 / +0.151 / +0.670 mV | none | track, fast_hot |
+| bias amplifier offset, sigma of 20 samples | 0.711 mV | <= 1 mV | bias_offset, typ, 20 samples |
+| sensor voltage settling after a 4 mV step of VG | 4.15 us, worst 5.06 us | <= 0.5 us | track, typ; worst at slow_cold, missed (doc/notes, bias-ota-settling) |
+| DAC DNL, worst of 20 mismatch samples | 0.363 LSB (sample 12) | <= 0.8 LSB (stretch 0.5) | dac, typ, 20 samples (doc/notes, dac-bench-convergence) |
+| Ifb against its ideal, 50 nA / 500 nA / 5 uA | within +1.25 / +0.25 / -0.75 % at every corner | +/-2 / +/-0.4 / +/-2 % | fb, three corners (doc/notes, fb-dac-accuracy) |
+| Ifb compliance, output 100 mV either side of VREF | within -0.69 / -0.25 / -0.25 % | +/-1 % | fb, three corners |
+| Ifb sigma of 20 samples, 50 nA / 500 nA / 5 uA | 6.26 / 2.51 / 2.34 % | none | fb, typ, 20 samples |
+| DAC full scale on the 5 uA range | -0.176 %, -0.209 %, -0.187 % | +/-1 % | dac, typ, slow_cold, fast_hot, no samples |
 
-The sequencer passes its six Icarus tests (168 checks, `make seq-test`) and its reset test leaves no unknown output
+The sequencer passes its seven Icarus tests (`make seq-test`), the gain trim's among them, and its reset test leaves no unknown output
 (row seq_reset).
 
 The crossed corners (ss at 0 C with the passives at their fast extreme, ff at 70 C and 1.14 V with the passives
