@@ -39,7 +39,10 @@ xm20 rsti rstb vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 xm21 x    rsti na   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, 0.3 mV of charge on Cc
 
 * Miller compensation
+* Cc is as small as range 2's margin allows (67 deg at fast_hot). Range 0
+* crosses near 50 kHz with it, and its lag still adds about a third of a
+* period to the modulator's loop delay there.
 xrz  out  cz   vss rppd w=0.5u l=192u                                                  $ 100 kOhm, LHP zero near p2 of range 2
-xcc  cz   x    cap_cmim w=31.6u l=31.6u                                                $ 1.5 pF
+xcc  cz   x    cap_cmim w=25.8u l=25.8u                                                $ 1.0 pF
 
 .ends int1_ota

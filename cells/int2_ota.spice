@@ -30,6 +30,6 @@ xm13 ma   na   vss  vss sg13_lv_nmos w=1u   l=4u as=0.34p ad=0.34p ps=2.68u  pd=
 xm14 mb   na   vss  vss sg13_lv_nmos w=1u   l=4u as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ as xm13
 
 * load compensation
-xcl  out  vss  cap_cmim w=36.5u l=36.5u                                                 $ 2 pF sets the crossing
+xcl  out  vss  cap_cmim w=44.7u l=44.7u                                                 $ 3 pF, crossing near 75 kHz, below the pole of Rz's own capacitance
 
 .ends int2_ota
