@@ -242,12 +242,16 @@ severity, the fix and the test or run that covers it.
        limited build, with V1 peaking at 0.43 V against 0.35 V.
      - serious
      - Ifb's +1.49 % at fast_hot is fixed under A2, and VG is held through the
-       resets under A3. On the extracted array with the cells before the
-       feedback DAC's rework the step is -3.79 codes and V1 peaks at 424 mV,
-       so V1 stays open (the int2 coefficient, an rppd resistor over a MIM
-       capacitor, is the suspect).
-     - channel bench at fast_hot on the limited build (rows ``step_1pct_1m``,
-       ``v1_swing``).
+       resets under A3. The loop itself lacked phase margin at fast_hot:
+       int1 lagged on the 50 nA range, and int2's input error cancelled part
+       of the Rz damping, so the 10 MOhm channel fell into a limit cycle
+       (-63.8 codes, V1 625 mV). Rz is now 0.8 R2 (3.2 MOhm), int2's load
+       3 pF and int1's Miller capacitor 1.0 pF. The step at fast_hot is
+       -0.79 codes at 1 MOhm and -2.79 codes at 10 MOhm, with V1 at 265 and
+       285 mV (notes loop-limit-cycle-fast-hot, v1-swing-fast-hot).
+     - channel bench at every corner on the limited build at 1 MOhm and
+       10 MOhm (rows ``step_1pct_1m``, ``step_10m``, ``v1_swing``); int1 and
+       int2 benches at every corner (rows ``int1_pm``, ``int2_pm``).
    * - A5
      - dnl_500n was 0.714 LSB worst of 20 samples on the schematic array,
        0.09 LSB from its limit before any layout gradient, and dnl_stretch

@@ -109,17 +109,16 @@ and the 10 MOhm search on the limited build, and every kit run, at each commit.
 
 | Figure | Value | Limit | Run | View, cells | Row |
 |---|---|---|---|---|---|
-| 1 % step at 1 MOhm, less 264.79 codes | -0.79 codes (codes 4053 and 4317) | +/-4 codes | channel, typ, limited | extracted, eedb948 | step_typ |
-| the same at slow_cold and fast_hot | +0.21 codes (4053 and 4318), +0.21 codes (4079 and 4344) | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, eedb948 | step_1pct_1m |
-| 1 % step at 100 kOhm, 5 uA range | +0.21 codes at slow_cold, +1.21 codes at fast_hot | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, 763b218 | step_100k |
-| 1 % step at 10 MOhm, 50 nA range | +1.21 codes at slow_cold, -63.79 codes at fast_hot | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, 763b218 | step_10m, missed at fast_hot |
-| power over conversion B, 500 nA range | 4.673 uW | <= 12 uW | channel, typ, limited | extracted, eedb948 | power_typ |
-| V1 and V2 peaks against VREF | 320.6 mV and 99.2 mV | 350 mV and 300 mV | channel, typ, limited | extracted, eedb948 | v1_swing, v2_swing |
-| the same at slow_cold | 244.7 mV and 75.7 mV | as above | channel, slow_cold, limited | extracted, eedb948 | v1_swing, v2_swing |
-| the same at fast_hot | 439.0 mV and 158.5 mV | as above | channel, fast_hot, limited | extracted, eedb948 | v1_swing missed |
-| VG peak in the conversions | 6.3 mV, 11.5 mV at slow_cold, 6.5 mV at fast_hot | none | channel, three corners, limited | extracted, eedb948 | |
-| feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, three corners, limited | extracted, eedb948 | fb_timing |
-| decisions against V2 beyond 2 mV | 0 of 491, 0 of 484 at slow_cold, 0 of 499 at fast_hot | 0 | channel, three corners, limited | extracted, eedb948 | decisions_channel |
+| 1 % step at 1 MOhm, less 264.79 codes | +0.21 codes (codes 4053 and 4318) | +/-4 codes | channel, typ, limited | extracted, be20b65 | step_typ |
+| the same at slow_cold and fast_hot | +0.21 codes (4053 and 4318), -0.79 codes (4079 and 4343) | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, be20b65 | step_1pct_1m |
+| 1 % step at 10 MOhm, 50 nA range | -0.79 / -0.79 / -2.79 codes (codes A 4052, 4173, 4082) | +/-4 codes | channel, typ / slow_cold / fast_hot, limited | extracted, be20b65 | step_10m |
+| 1 % step at 100 kOhm, 5 uA range | STEP100K | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, be20b65 | step_100k |
+| power over conversion B, 500 nA range | 4.674 uW | <= 12 uW | channel, typ, limited | extracted, be20b65 | power_typ |
+| V1 and V2 peaks against VREF, 1 MOhm | 221.3 / 193.7 / 264.7 mV and 146.7 / 132.1 / 168.0 mV | 350 mV and 300 mV | channel, typ / slow_cold / fast_hot, limited | extracted, be20b65 | v1_swing, v2_swing |
+| the same at 10 MOhm | 232.0 / 202.7 / 285.3 mV and 170.9 / 154.1 / 199.2 mV | as above | as above | as above | v1_swing, v2_swing |
+| VG peak in the conversions | 4.8 / 5.9 / 5.1 mV at 1 MOhm, 7.7 / 6.7 / 4.7 mV at 10 MOhm | none | as above | as above | |
+| feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, six runs above, limited | extracted, be20b65 | fb_timing |
+| decisions against V2 beyond 2 mV | 0 of 496 to 505 in each of the six runs | 0 | channel, six runs above, limited | extracted, be20b65 | decisions_channel |
 | residual after the search, 100 kOhm | -0.776 / -0.625 / -0.141 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, limited | schematic, 5d3328b with an 8u/0.52u comparator pair | residual_100k |
 | residual after the search, 1 MOhm | -0.382 / 0.389 / -0.590 LSB | +/-1.5 LSB | as above | as above | residual_1m |
 | residual after the search, 10 MOhm | -0.127 / 0.876 / -0.344 LSB | +/-1.5 LSB | as above | as above | residual_10m |
