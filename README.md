@@ -196,11 +196,14 @@ The sequencer passes its seven Icarus tests (`make seq-test`), the gain trim's a
 (row seq_reset).
 
 The crossed corners (ss at 0 C with the passives at their fast extreme, ff at 70 C and 1.14 V with the passives
-at their slow extreme) were run once with `make crossings`, outside the test run. bias and track, on the present
-bias_ota, met every row there except bias_err (+0.98 mV at 10 MOhm, ff at 70 C) and bias_settle (5.3 us), both of
-which are open at typ as well. bias_pm was 70.2 deg or more and the tracking gain 0.988 or more. int1, int2 and the
-comparator met every row there (int1 pm 61.9 deg, int2 pm 65.2 deg, regeneration 2.9 ns) only with the offset
-sizes that were later withdrawn, so they stay to be run on the present cells, as does the dac bench (signoff/pending).
+at their slow extreme) were run once, outside the test run, with the benches of `make crossings` (`signoff sim
+signoff/crossings.toml`, kit's build). bias, track, comparator, dac and fb ran on the cells of 994f0d7, and int1 and
+int2 on those of be20b65, which changed only the integrators. Every row was met there except bias_settle (5.31 us),
+which is open at every corner. bias_pm was 73.1 deg or more, the tracking gain 0.988 or more, int1's margin 62.3 deg
+or more (range 2, ss at 0 C) with 71.7 dB of gain, int2's margin 66.4 deg with 65.0 dB, the comparator made no wrong
+decision and regenerated within 1.92 ns, Ifb stayed within +1.09 / +0.13 / -0.84 % on the three ranges, and the
+5 uA full scale within -0.27 %. The sensor voltage error, which is held to 0.2 mV at typ only, reached +0.67 mV at
+10 MOhm at ff at 70 C.
 
 ### 3.4 Power
 
