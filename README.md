@@ -172,13 +172,13 @@ and 4423), so the step moved by 0 codes.
 
 The block benches give the figures below (`signoff sim`, kit's build). The bias amplifier's figures come from the cells
 of a553455, the DAC and feedback DAC figures from the cells of 0288898 with the extracted array, and the integrators'
-from the cells of b6b4ca9.
+from the cells of be20b65.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | int1 open-loop gain, ranges 0 / 1 / 2 | 76.2 / 76.2 / 78.6 dB, worst 71.1 dB | >= 55 dB | int1, typ; worst at fast_hot |
-| int1 loop phase margin, ranges 0 / 1 / 2 | 93.7 / 80.9 / 81.7 deg, worst 79.2 deg | >= 60 deg | int1, typ; worst at slow_cold |
-| int2 gain and phase margin | 67.6 dB and 70.4 deg, worst 62.6 dB and 67.6 deg | >= 55 dB, >= 60 deg | int2, typ; worst at fast_hot and slow_cold |
+| int1 loop phase margin, ranges 0 / 1 / 2 | 91.9 / 72.1 / 69.7 deg, worst 66.7 deg | >= 60 deg | int1, typ; worst at fast_hot, range 2 |
+| int2 gain and phase margin | 67.6 dB and 67.4 deg, worst 62.6 dB and 64.5 deg | >= 55 dB, >= 60 deg | int2, typ; worst at fast_hot and slow_cold |
 | bias amplifier phase margin, 100 kOhm to 10 MOhm | 76.4 deg worst at typ, 81.2 deg at slow_cold, 65.6 deg at fast_hot | >= 60 deg | bias, three corners |
 | SNS_N tracking of VG | 0.9995, worst 0.9868 | 0.95 to 1.05 | track, typ; worst at fast_hot |
 | bias amplifier supply current | 0.717 uA, worst 0.721 uA | <= 0.8 uA | track, typ; worst at slow_cold |
