@@ -81,8 +81,8 @@ fast_hot (367.9 mV with the original cells).
 ## 4 Results
 
 The channel runs on the final cells are given below (`scripts/limited_check.py
-channel`, limited build, extracted array, no mismatch, cells of 994f0d7 with
-this change). Each took 17 to 19 minutes on one thread.
+channel`, limited build, extracted array, no mismatch, cells of be20b65).
+Each took 17 to 19 minutes on one thread.
 
 | Sensor and range | Corner | Codes A and B | Step error | V1 peak | V2 peak | VG peak | Power |
 |---|---|---|---|---|---|---|---|

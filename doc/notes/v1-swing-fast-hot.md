@@ -29,7 +29,7 @@ the loop limit cycle gives the attempts.
 ## 4 Results
 
 The channel runs on the final cells are given below (limited build,
-extracted array, no mismatch, cells of 994f0d7 with this change).
+extracted array, no mismatch, cells of be20b65).
 
 | Sensor and range | Corner | V1 peak | V2 peak | Step error |
 |---|---|---|---|---|
