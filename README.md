@@ -112,7 +112,7 @@ and the 10 MOhm search on the limited build, and every kit run, at each commit.
 | 1 % step at 1 MOhm, less 264.79 codes | +0.21 codes (codes 4053 and 4318) | +/-4 codes | channel, typ, limited | extracted, be20b65 | step_typ |
 | the same at slow_cold and fast_hot | +0.21 codes (4053 and 4318), -0.79 codes (4079 and 4343) | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, be20b65 | step_1pct_1m |
 | 1 % step at 10 MOhm, 50 nA range | -0.79 / -0.79 / -2.79 codes (codes A 4052, 4173, 4082) | +/-4 codes | channel, typ / slow_cold / fast_hot, limited | extracted, be20b65 | step_10m |
-| 1 % step at 100 kOhm, 5 uA range | STEP100K | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, be20b65 | step_100k |
+| 1 % step at 100 kOhm, 5 uA range | +0.21 codes at slow_cold (codes 4047 and 4312), +2.21 codes at fast_hot (4014 and 4281), V1 181.5 and 251.8 mV | +/-4 codes | channel, slow_cold and fast_hot, limited | extracted, be20b65 | step_100k |
 | power over conversion B, 500 nA range | 4.674 uW | <= 12 uW | channel, typ, limited | extracted, be20b65 | power_typ |
 | V1 and V2 peaks against VREF, 1 MOhm | 221.3 / 193.7 / 264.7 mV and 146.7 / 132.1 / 168.0 mV | 350 mV and 300 mV | channel, typ / slow_cold / fast_hot, limited | extracted, be20b65 | v1_swing, v2_swing |
 | the same at 10 MOhm | 232.0 / 202.7 / 285.3 mV and 170.9 / 154.1 / 199.2 mV | as above | as above | as above | v1_swing, v2_swing |
