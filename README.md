@@ -119,19 +119,17 @@ and the 10 MOhm search on the limited build, and every kit run, at each commit.
 | VG peak in the conversions | 4.8 / 5.9 / 5.1 mV at 1 MOhm, 7.7 / 6.7 / 4.7 mV at 10 MOhm | none | as above | as above | |
 | feedback pulses off their decision | 0 (each 5.003 us after its edge) | 0 | channel, six runs above, limited | extracted, be20b65 | fb_timing |
 | decisions against V2 beyond 2 mV | 0 of 496 to 505 in each of the six runs | 0 | channel, six runs above, limited | extracted, be20b65 | decisions_channel |
-| residual after the search, 100 kOhm | -0.776 / -0.625 / -0.141 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, limited | schematic, 5d3328b with an 8u/0.52u comparator pair | residual_100k |
-| residual after the search, 1 MOhm | -0.382 / 0.389 / -0.590 LSB | +/-1.5 LSB | as above | as above | residual_1m |
-| residual after the search, 10 MOhm | -0.127 / 0.876 / -0.344 LSB | +/-1.5 LSB | as above | as above | residual_10m |
-| residual after the search, 1 MOhm, typ | -0.346 LSB | +/-1.5 LSB | search, typ, limited | extracted, 24d382d | residual_1m |
-| residual after the search, 100 kOhm and 10 MOhm, slow_cold | -0.619 and 0.856 LSB | +/-1.5 LSB | search, slow_cold, limited | extracted, a7ab4e0 | residual_100k, residual_10m |
-| search decisions against V2 beyond 2 mV | 0 in each of the runs above | 0 | search, limited | as above | decisions_search |
-| residual with mismatch, 20 samples | -4.48 to +2.75 LSB | +/-1.5 LSB | mismatch, typ, 20 samples, kit | schematic, a553455 | mm_residual, missed |
+| residual after the search, 100 kOhm | -0.424 / -0.364 / -0.508 LSB | +/-1.5 LSB | search, typ / slow_cold / fast_hot, kit (`signoff run`) | extracted, be20b65 | residual_100k |
+| residual after the search, 1 MOhm | -0.400 / -0.369 / -0.202 LSB | +/-1.5 LSB | as above | as above | residual_1m |
+| residual after the search, 10 MOhm | -0.502 / 0.547 / -0.368 LSB | +/-1.5 LSB | as above | as above | residual_10m |
+| search decisions against V2 beyond 2 mV | 0 in each of the runs above | 0 | as above | as above | decisions_search |
+| residual with mismatch, 20 samples | -2.45 to +2.03 LSB | +/-1.5 LSB | mismatch, typ, 20 samples, kit (`signoff run`) | schematic, be20b65 | mm_residual, missed |
 | 1 % step with mismatch, 20 samples, after the gain trim | -0.22 to +0.25 codes (-19.1 to +6.7 before it) | +/-4 codes | as above | as above | mm_step |
-| open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit | schematic, release 1 | over_open, over_short, over_large |
+| open, shorted and 600 kOhm sensor | OVER with DAC codes 0, 255 and 255 | OVER | overrange, typ, kit (`signoff run`) | extracted, be20b65 | over_open, over_short, over_large |
 | the same at slow_cold and fast_hot | OVER with DAC codes 0, 255 and 255, no decision against V2 beyond 2 mV | OVER | overrange, slow_cold and fast_hot, limited | extracted, 0288898 (open, short at slow_cold) and a553455 | over_open, over_short, over_large |
 
-On the kit's build the channel stops at typ (5.035 ms), at fast_hot, and at 100 kOhm and 10 MOhm at slow_cold
-(4.005 ms and 5.055 ms) and fast_hot, and the search at 10 MOhm stops at typ, so those rows stand in signoff/pending
+On the kit's build (`signoff run`, cells of be20b65) the 1 MOhm channel stops at typ (5.545 ms), slow_cold
+(2.345 ms) and fast_hot (4.505 ms), and the 100 kOhm and 10 MOhm channels stop at typ and fast_hot, so those rows stand in signoff/pending
 with reasons that start with 'tool:'. The open sensor at slow_cold did not finish within 30 minutes on the kit's
 build, nor within 24 minutes on the limited one. The runs at slow_cold and fast_hot were then made once on the
 limited build, each in about 14 minutes. They stay out of the test run, which judges the bad sensors at typ only
