@@ -232,8 +232,9 @@ severity, the fix and the test or run that covers it.
      - serious
      - VG is held at the dump through a reset that also shorts int1's gain
        node, and a dummy on VG driven one gate later takes back the switches'
-       charge. The 10 MOhm search at slow_cold leaves 0.876 LSB, and every
-       search at every corner is within 0.9 LSB (note residual-10m-slow-cold).
+       charge. On the present cells every search at every corner is within
+       0.55 LSB on the kit's build (be20b65), 0.547 LSB at 10 MOhm at slow_cold (note
+       residual-10m-slow-cold).
      - search bench at 100 kOhm, 1 MOhm and 10 MOhm at every corner (rows
        ``residual_100k``, ``residual_1m``, ``residual_10m``), on the limited
        build where the kit's build stops.
