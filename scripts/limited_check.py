@@ -76,7 +76,7 @@ def corner_header(corner, models):
 # are written in, and the corner's and the run point's parameters follow the
 # deck's own, since a later .param wins in ngspice.
 
-def assemble(root, config, bench, corner, point, options):
+def assemble(root, config, bench, corner, point, options, folder=None):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CheckError("PDK_ROOT is not set")
@@ -94,7 +94,9 @@ def assemble(root, config, bench, corner, point, options):
         raise CheckError(f"{bench['deck']} is empty")
 
     leaves = {os.path.join(root, config["schematic"].format(cell=cell)) for cell in config["cells"]}
-    body = inline(root, deck[1:], os.path.dirname(deck_path), leaves)
+    # ngspice folds the case of a d_cosim path, so a run folder names the root by ".." alone
+    body = inline(root, deck[1:], os.path.dirname(deck_path), leaves,
+                  os.path.relpath(root, folder) if folder else root)
 
     params = dict(corner.get("params", {}))
     params.update(point)
@@ -129,8 +131,8 @@ def extracted(root, cell, netlist):
     return text.splitlines()
 
 
-def inline(root, lines, folder, leaves):
-    """The deck's lines with the levels above the leaf cells written in, and $ROOT made absolute.
+def inline(root, lines, folder, leaves, root_name):
+    """The deck's lines with the levels above the leaf cells written in, and $ROOT as root_name.
 
     The leaf cells come once, from the header, as in the sign-off runs.
     """
@@ -146,9 +148,9 @@ def inline(root, lines, folder, leaves):
                     included = handle.read().splitlines()
             except OSError as error:
                 raise CheckError(f"cannot read {path}: {error.strerror}") from None
-            body.extend(inline(root, included, os.path.dirname(path), leaves))
+            body.extend(inline(root, included, os.path.dirname(path), leaves, root_name))
             continue
-        body.append(line.replace("$ROOT", root))
+        body.append(line.replace("$ROOT", root_name))
     return body
 
 
@@ -243,7 +245,7 @@ def run(root, bench_name, corner_name, point, options, tag, model=LIMITED, names
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(root, os.environ["PDK_ROOT"], model))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(assemble(root, config, bench, corner, point, options))
+        handle.write(assemble(root, config, bench, corner, point, options, folder))
 
     with open(os.path.join(folder, "run.log"), "w") as handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

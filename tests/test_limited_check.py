@@ -155,6 +155,15 @@ def test_deck_assembly(project):
     assert deck[-1] == ".end" and deck.count(".end") == 1
 
 
+def test_run_folder_names_the_root_without_letters(project):
+    config = limited_check.load_config(str(project))
+    folder = os.path.join(str(project), "build", "limited", "Tag", "channel_typ")
+    deck = limited_check.assemble(str(project), config, config["benches"]["channel"], config["corners"]["typ"],
+                                  {}, None, folder).splitlines()
+    assert '.model seq d_cosim sim_args=["../../../../build/seq.vvp"]' in deck
+    assert not any(str(project) in line and "d_cosim" in line for line in deck)
+
+
 DRAWN = """
 [[cell]]
 name   = "leaf"
