@@ -227,14 +227,14 @@ has no allocation for that range.
 
 ### 3.5 Simulation cost
 
-At reltol 1e-4 one clock period of the channel costs about 1.8 s of one core while the other simulations of a
-`make test` share the machine. Three 1 MOhm channel runs at once on the limited build (eedb948) took 916 s at
-typ, 914 s at slow_cold and 935 s at fast_hot, above the 15 minutes budgeted for a channel run. In the clean-clone
-.ci/run of 4dc4848 on 8 cores, with about ten simulations at once, the 1 MOhm channel at typ took 61 minutes on the
-limited build, and on the kit's build the 1 MOhm channel at typ and fast_hot, the 100 kOhm one at slow_cold and
-the 10 MOhm ones at slow_cold and fast_hot reached the sign-off's 40 minute time-out. That .ci/run took 96 minutes
-in all, 5723 s of it in the sign-off's spec check with `make limited` beside it, against the 30 minutes budgeted.
-Both budgets are listed in signoff/pending.
+At reltol 1e-4 one clock period of the channel costs about 1.6 s of one core when three channel runs share the
+machine: three 1 MOhm channel runs (568 periods) at once on the limited build (eedb948) took 916 s at typ, 914 s at
+slow_cold and 935 s at fast_hot, above the 15 minutes budgeted for a channel run. In the clean-clone .ci/run of
+4dc4848 on 8 cores, with about ten simulations at once, the 1 MOhm channel at typ took 61 minutes on the limited
+build (6.4 s a period), and on the kit's build the 1 MOhm channel at typ and fast_hot, the 100 kOhm one at
+slow_cold and the 10 MOhm ones at slow_cold and fast_hot reached the sign-off's 40 minute time-out. That .ci/run
+took 96 minutes in all, 5723 s of it in the sign-off's spec check with `make limited` beside it, against the 30
+minutes budgeted. Both budgets are listed in signoff/pending.
 
 ## 4 Tools
 
