@@ -113,7 +113,10 @@ severity, the fix and the test or run that covers it.
        by 17.
      - minor
      - Noise budget of 1.5 codes rms on the step, DAC noise within twice its
-       shot noise.
+       shot noise. The present DAC and its bias miss that budget. Flicker
+       noise of bias_gen's IREF mirror chain leads, as the 400 nA
+       cancellation current carries the noise of the 100 nA chain that it is
+       mirrored from.
      - .noise of the DAC at code 204 on the 50 nA range, not built yet and
        listed as open.
    * - R1

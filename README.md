@@ -68,9 +68,9 @@ complement (-64 to 63), and the result is
 
 which is 4096 + D/16 at g = 0. One step of g is 0.195 % of gain, and the range is -12.5 % to +12.3 %. A calibration
 converts a known step on each range and keeps that range's g, which is applied with RANGE. The pins pass through two
-flip-flops and act on the next result. VALID is high for one period
-when CODE changes. OVER is asserted with VALID when the search ended at code 0 or 255, when the code clipped, or
-when 32 decisions in a row had one sign.
+flip-flops and act on the next result. VALID is high for one period at the end of every conversion, when CODE
+takes the new result, also when its value is unchanged. OVER is asserted with VALID when the search ended at code
+0 or 255, when the code clipped, or when 32 decisions in a row had one sign.
 
 The IP's pins are listed below.
 
@@ -80,7 +80,7 @@ The IP's pins are listed below.
 | VREF | input | 0.6 V reference for the integrators, the comparator and the divider |
 | VDUMP | input | return of the DAC and feedback dumps, tied to VREF outside the IP |
 | IREF | input | 100 nA sourced into the pin |
-| SNS_P, SNS_N | analog | sensor terminals, SNS_P at the virtual ground VG = VREF |
+| SNS_P, SNS_N | analog | sensor terminals, SNS_P at the virtual ground VG = VREF; the loop figures of section 3.3 are taken with 5 pF at each pin |
 | CLK, RST_N, SEARCH | input | 100 kHz clock, reset (active low), search request |
 | RANGE1, RANGE0 | input | static range select |
 | GAIN6 to GAIN0 | input | static gain trim g, two's complement, GAIN6 the sign |
@@ -104,8 +104,9 @@ The figures of the whole channel and of the search are given below. "kit" names 
 build, "limited" a `scripts/limited_check.py` run on the limited build, at the corner given. The view is the DAC
 array's: "extracted" for the merged extraction of the drawn array, "schematic" for cells/dac_array.spice. The cells
 are those of the commit named, where a later commit has changed a cell that the run depends on. The channel converts
-at 1 MOhm on the 500 nA range unless stated. The test run (`make test`) repeats the typ channel, the 10 MOhm step
-and the 10 MOhm search on the limited build, and every kit run, at each commit.
+at 1 MOhm on the 500 nA range unless stated. These figures come from transients, which carry no device noise. The
+test run (`make test`) repeats the typ channel, the 10 MOhm step and the 10 MOhm search on the limited build, and
+every kit run, at each commit.
 
 | Figure | Value | Limit | Run | View, cells | Row |
 |---|---|---|---|---|---|
@@ -167,6 +168,13 @@ the 1 MOhm channel at typ on the limited build at reltol 1e-4 and 2.5e-5: both g
 and 4423), so the step moved by 0 codes.
 
 ### 3.3 Amplifiers and DAC
+
+The loop figures are taken with 5 pF at each sensor pin, for the pad, its protection and the sensor's leads: the
+int1 bench places it at SNS_P, the bias and track benches at SNS_N, and the channel bench at both, and none runs
+another load. The margins depend strongly on it. With no capacitance at SNS_P, int1's margin on the 5 uA range falls
+below the specification's 60 deg at typ and slow_cold. With 10 pF at each pin, int1's margin on that range falls
+below it at fast_hot, and the bias amplifier's at 10 MOhm at typ and fast_hot. These two loads were run with the
+whole analog channel, each loop broken at its amplifier's input, outside the project's benches.
 
 The block benches give the figures below (`signoff sim`, kit's build). The bias amplifier's figures come from the cells
 of a553455, the DAC and feedback DAC figures from the cells of 0288898 with the extracted array, and the integrators'
